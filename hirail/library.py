@@ -71,10 +71,11 @@ CELLS = {
 }
 
 # The register pair: Q is the inverted state of b and Q_N that of a. Its D rails come from P gates,
-# so they flush to 1; SI and SI_N come from the previous pair's Q and Q_N, which flush to 0.
+# so they flush to 1. SI and SI_N come from the previous pair's Q and Q_N, which flush to 0, and each
+# is inverted into the other rail's flip-flop, so that a scanned flush stays a flush.
 SDFP = CellSpec("drsdfp_1", drsdfp.plan, drsdfp.PARAMETERS, drsdfp.PORTS, ("CLK", "D", "D_N", "SE", "SI", "SI_N"),
                 ("Q", "Q_N"), {"Q": "IQN_b", "Q_N": "IQN_a"}, "(D | D_N) & !(SI & SI_N)", 1,
                 "sky130_fd_sc_hd__sdfxtp_1", clock="CLK",
-                flops=(("IQ_a", "IQN_a", "(D&!SE) | (SI&SE)"), ("IQ_b", "IQN_b", "(D_N&!SE) | (SI_N&SE)")))
+                flops=(("IQ_a", "IQN_a", "(D&!SE) | (!SI_N&SE)"), ("IQ_b", "IQN_b", "(D_N&!SE) | (!SI&SE)")))
 REGISTERS = {"drsdfp_1": SDFP}
 ALL_CELLS = {**CELLS, **REGISTERS}

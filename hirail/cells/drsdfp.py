@@ -17,7 +17,7 @@ from hirail import template as t
 from hirail.floorplan import Contact, Floorplan, Gate, Island, Pad, Via, Wire, check_sizing_grid
 from hirail.sizing import nm
 
-PARAMETERS = ("wn_se", "wp_se", "wn_ck", "wp_ck", "wn_mux", "wp_mux", "wn_pass", "wp_pass",
+PARAMETERS = ("wn_se", "wp_se", "wn_si", "wp_si", "wn_ck", "wp_ck", "wn_mux", "wp_mux", "wn_pass", "wp_pass",
               "wn_inv", "wp_inv", "wn_fb", "wp_fb", "wn_out", "wp_out")
 PORTS = ("CLK", "D", "D_N", "SE", "SI", "SI_N", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N")
 CORE_SITES = 29
