@@ -306,17 +306,62 @@ throughout, with a 2 ns period and a 0.5 ns high phase, and each cycle is two pe
 change at the start of each period and the clock rises 1 ns later, so the first period holds a flush
 capture (D = D_N = 1, which sets Q = Q_N = 0) and the second the capture of the code. A cycle's window
 starts at its first driver edge, so it holds both captures and the output edges that follow them. The
-codes are the values of D, which makes 4 measured cycles after the same warm-up. D and D_N come from a
-drbufp_1, whose outputs flush to 1 as a P gate's do, and SE, SI and SI_N are held at 0. Q and Q_N drive
-the inputs of a drbufp_1, as they would a P gate's, with 2 fF of wire each, and the SI and SI_N of a
-second drsdfp_1 on the same clock, whose D rails are held high. Both loads are on the load supply. The
-clock source's own charge is not counted, but the cell's clock buffers draw from the cell's supply and
-count in every cycle.
+code is the pair of D and a scan bit, and the walk over its 4 values makes 16 measured cycles after the
+same warm-up, so every ordered pair of D codes comes with both scan values. D and D_N come from a
+drbufp_1, whose outputs flush to 1 as a P gate's do, and SE is held at 0. SI and SI_N are driven as in a
+scan chain, by the Q and Q_N of a previous drsdfp_1 on the same clock whose D rails come from a drbufp_1
+carrying the scan bit, so they are 0 after each flush capture and the complementary scan bit after each
+evaluation capture, whatever D is. Q and Q_N drive the inputs of a drbufp_1, as they would a P gate's,
+with 2 fF of wire each, and the SI and SI_N of a second drsdfp_1 on the same clock, whose D rails are held
+high. The loads, the previous pair and its driver are on the load supply: the previous pair's charge is
+another register's, and the charge into the cell's SI and SI_N is the same as what the cell's outputs put
+into the second pair's scan inputs, which counts as the cell's. So the drivers' figure counts the D
+drivers only. The clock source's own charge is not counted, but the cell's clock buffers draw from the
+cell's supply and count in every cycle.
 
-In signoff's run of balance_drsdfp_1 on the extracted netlist, in the landing that added the register,
-the spread was 0.029% at tt and 0.023% at ss (the cell alone gave the same to two figures), with
-164 fC per cycle at tt and 148 fC at ss. Exactly one flip-flop changes in each capture, and the two
-flip-flops are mirror images with their own clock buffers, so the charge barely depends on the code.
+With SE, SI and SI_N held at 0, signoff's run of balance_drsdfp_1 on the extracted netlist, in the landing
+that added the register, gave a spread of 0.029% at tt and 0.023% at ss (the cell alone gave the same to
+two figures), with 164 fC per cycle at tt and 148 fC at ss. Exactly one flip-flop changes in each
+capture, and the two flip-flops are mirror images with their own clock buffers, so the charge barely
+depends on the code.
+
+With the scan inputs driven from a previous pair, signoff sim on the schematic netlist with the scan
+inverters (whose layout is not drawn yet) gives the figures below. The schematic with the old tie is
+there for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, schematic netlist
+     - spread_pct tt
+     - spread_pct ss
+     - cell alone tt
+     - cell alone ss
+     - charge per cycle tt
+     - charge per cycle ss
+   * - SI and SI_N from a previous pair
+     - 1.24%
+     - 1.37%
+     - 1.24%
+     - 1.36%
+     - 74.9 fC
+     - 66.2 fC
+   * - SI and SI_N held at 0
+     - 0.051%
+     - 0.035%
+     - 0.050%
+     - 0.034%
+     - 72.1 fC
+     - 63.7 fC
+
+This meets the specification's 5% but not the 1% aimed at. The evaluation half draws 0.7 to 0.9 fC more
+when D equals the scan bit than when it differs, whatever the codes before. With SE low, each scan stack
+of the mux is cut off by its SE-driven device at the rail, but its other device, driven from the scan
+inverter, sits next to mx. So when SI moves, the node between them is charged from mx through a pfet to
+VDD or through an nfet to a threshold below it, as D and SI together decide. In a copy of the schematic
+netlist with the two devices of each scan stack swapped, the scan inverter's device at the rail, the same
+bench gives 0.13% at tt and 0.14% at ss. The stacks follow the layout's diffusion, so the swap belongs to
+the redrawn layout and its schematic.
 
 The rules below come from the second review of the plan (S1 and S2). The second is in the balance
 benches already; both apply to cells not built yet.

@@ -6,8 +6,9 @@ The cell's inputs come from opposite-polarity drbuf cells and each output pair l
 the larger of two spreads (100 x (max - min) / mean): the cell's own VPWR charge per cycle, and the
 cell's charge plus its drivers', still over the cell's own mean, which counts unequal input
 capacitance on the two rails of a pair. A register's cycle is two clock periods, the first holding a
-flush capture and the second an evaluation capture, and its outputs also load a second register's scan
-inputs.
+flush capture and the second an evaluation capture. Its scan inputs come from a previous register on the
+same clock, whose data is a scan bit independent of the cell's, and its outputs also load a second
+register's scan inputs, as in a scan chain.
 """
 
 import itertools
@@ -35,6 +36,7 @@ RISE_NS = 1.0           # where the capture edge starts in each period, after th
 HIGH_NS = 0.45          # width of the clock pulse between its edges
 CLOCK_EDGE_NS = 0.05
 SCAN = ("SE", "SI", "SI_N")
+SCAN_BIT = "scan"       # the last bit of a register's code: the data of the previous pair in the chain
 
 
 class BalanceError(RuntimeError):
@@ -100,21 +102,27 @@ def source(name: str, node: str, levels: list, half: float = HALF_NS) -> str:
     return f"{name} {node} 0 pwl({' '.join(points)})"
 
 
+def feed(name: str, bit: int, laid: dict, driver, flushed: int, half: float, supply: str) -> list:
+    """A driver whose outputs name and name_n carry one bit of each cycle's code, and the sources into its
+    inputs."""
+    true_levels, complement_levels = [], []
+    for cycle in laid["cycles"]:
+        value = cycle["code"][bit]
+        true_levels += [LEVEL[flushed], LEVEL[value]]
+        complement_levels += [LEVEL[flushed], LEVEL[1 - value]]
+    # the driver's Y follows its A in evaluation, so A feeds the true rail and A_N the complement
+    driver_nodes = {"A": f"d_{name}", "A_N": f"d_{name}_n", "VPWR": supply, "VPB": supply,
+                    "VGND": "0", "VNB": "0", "Y": name, "Y_N": f"{name}_n"}
+    return [f"xdrive_{name} {' '.join(driver_nodes[port] for port in driver.ports)} {driver.name}",
+            source(f"v_{name}", f"d_{name}", true_levels, half),
+            source(f"v_{name}_n", f"d_{name}_n", complement_levels, half)]
+
+
 def drivers(laid: dict, driver, flushed: int, half: float) -> list:
     """A driver for each input pair, and the sources into its inputs."""
     lines = []
     for index, pair in enumerate(laid["pairs"]):
-        true_levels, complement_levels = [], []
-        for cycle in laid["cycles"]:
-            bit = cycle["code"][index]
-            true_levels += [LEVEL[flushed], LEVEL[bit]]
-            complement_levels += [LEVEL[flushed], LEVEL[1 - bit]]
-        # the driver's Y follows its A in evaluation, so A feeds the true rail and A_N the complement
-        driver_nodes = {"A": f"d_{pair.lower()}", "A_N": f"d_{pair.lower()}_n", "VPWR": "vdrive", "VPB": "vdrive",
-                        "VGND": "0", "VNB": "0", "Y": pair.lower(), "Y_N": f"{pair.lower()}_n"}
-        lines.append(f"xdrive_{pair.lower()} {' '.join(driver_nodes[port] for port in driver.ports)} {driver.name}")
-        lines.append(source(f"v_{pair.lower()}", f"d_{pair.lower()}", true_levels, half))
-        lines.append(source(f"v_{pair.lower()}_n", f"d_{pair.lower()}_n", complement_levels, half))
+        lines += feed(pair.lower(), index, laid, driver, flushed, half, "vdrive")
     return lines
 
 
@@ -155,14 +163,16 @@ def data_pairs(spec) -> list:
 
 def register_plan(spec) -> dict:
     """A register captures the flush in a cycle's first clock period and the code in its second, so each
-    window holds one capture of each and the output edges that follow them."""
-    all_codes = list(itertools.product((0, 1), repeat=len(data_pairs(spec))))
+    window holds one capture of each and the output edges that follow them. The code is the data bits and
+    the scan bit, so the walk holds every ordered pair of data codes with both scan values."""
+    bits = data_pairs(spec) + [SCAN_BIT]
+    all_codes = list(itertools.product((0, 1), repeat=len(bits)))
     clock = {"pin": spec.clock, "period_ns": PERIOD_NS, "rise_ns": RISE_NS, "high_ns": HIGH_NS,
              "edge_ns": CLOCK_EDGE_NS}
     # D rails flush to 1 and Q, Q_N to 0, so P gates sit on both sides
     return {"generated": "by hirail.balance; do not edit", "cell": spec.name, "pairs": data_pairs(spec),
-            "driver": "drbufp_1", "load": "drbufp_1", "chain": spec.name, "clock": clock,
-            "cycles": walk(all_codes, PERIOD_NS), "waveform": WAVEFORM}
+            "bits": bits, "driver": "drbufp_1", "load": "drbufp_1", "previous_pair": spec.name,
+            "chain": spec.name, "clock": clock, "cycles": walk(all_codes, PERIOD_NS), "waveform": WAVEFORM}
 
 
 def clock_source(clock: dict) -> str:
@@ -173,8 +183,10 @@ def clock_source(clock: dict) -> str:
 def register_deck(spec) -> str:
     laid = register_plan(spec)
     driver, load, chain = CELLS[laid["driver"]], CELLS[laid["load"]], ALL_CELLS[laid["chain"]]
+    previous = ALL_CELLS[laid["previous_pair"]]
     end_ns = laid["cycles"][-1]["end_ns"]
     clock = laid["clock"]["pin"].lower()
+    flushed = 1 - spec.precharge
     lines = [
         f"* energy balance of {spec.name}, generated by hirail.balance; do not edit",
         "vcell vcell 0 {vdd}",
@@ -182,15 +194,27 @@ def register_deck(spec) -> str:
         "vload vload 0 {vdd}",
         clock_source(laid["clock"]),
     ]
-    nodes = {"VPWR": "vcell", "VPB": "vcell", "VGND": "0", "VNB": "0"}
+    nodes = {"VPWR": "vcell", "VPB": "vcell", "VGND": "0", "VNB": "0", "SE": "0"}
     for pin in spec.inputs + spec.outputs:
-        nodes[pin] = "0" if pin in SCAN else pin.lower()
+        nodes.setdefault(pin, pin.lower())
     lines.append(f"xcell {' '.join(nodes[port] for port in spec.ports)} {spec.name}")
 
-    lines += drivers(laid, driver, 1 - spec.precharge, PERIOD_NS)
+    lines += drivers(laid, driver, flushed, PERIOD_NS)
+
+    # scan inputs: the outputs of a previous pair, whose data is the scan bit through a driver.
+    # It and its driver draw from the load supply: their charge is another register's, and the cell's own
+    # charge already counts the same scan-input load, the next pair's, on Q and Q_N.
+    true, complement = spec.outputs
+    previous_pairs = data_pairs(previous)
+    if len(previous_pairs) != 1:
+        raise BalanceError(f"{previous.name} has {len(previous_pairs)} data pairs; the scan bit feeds one")
+    lines += feed(SCAN_BIT, laid["bits"].index(SCAN_BIT), laid, driver, flushed, PERIOD_NS, "vload")
+    previous_nodes = {"VPWR": "vload", "VPB": "vload", "VGND": "0", "VNB": "0", spec.clock: clock,
+                      "SE": "0", "SI": "0", "SI_N": "0", previous_pairs[0]: SCAN_BIT,
+                      f"{previous_pairs[0]}_N": f"{SCAN_BIT}_n", true: nodes["SI"], complement: nodes["SI_N"]}
+    lines.append(f"xprevious {' '.join(previous_nodes[port] for port in previous.ports)} {previous.name}")
 
     # output load: a P-gate input, wire, and the next pair's scan input
-    true, complement = spec.outputs
     load_nodes = {"A": true.lower(), "A_N": complement.lower(), "VPWR": "vload", "VPB": "vload", "VGND": "0",
                   "VNB": "0", "Y": "load_y", "Y_N": "load_y_n"}
     lines.append(f"xload {' '.join(load_nodes[port] for port in load.ports)} {load.name}")
@@ -228,9 +252,34 @@ def number(value, what: str) -> float:
     return float(value)
 
 
+def check_codes(laid: dict) -> None:
+    """Refuses a register plan whose codes are not bits, one for each of its named bits, whose cycles do not
+    name the code before them as previous, or whose measured cycles miss an ordered pair of codes."""
+    bits = laid.get("bits")
+    if not isinstance(bits, list) or not bits or not all(isinstance(bit, str) for bit in bits):
+        raise BalanceError("plan: no bits that name the code")
+    before = None
+    measured = set()
+    for index, cycle in enumerate(laid["cycles"]):
+        code = cycle.get("code")
+        if not isinstance(code, list) or len(code) != len(bits) or \
+                not all(value in (0, 1) and not isinstance(value, bool) for value in code):
+            raise BalanceError(f"plan: cycle {index} has code {code!r}, not {len(bits)} bits")
+        if cycle.get("previous") != before:
+            raise BalanceError(f"plan: cycle {index} names {cycle.get('previous')!r} as previous, not {before!r}")
+        if cycle["measured"]:
+            measured.add((tuple(before or ()), tuple(code)))
+        before = code
+    every = itertools.product(itertools.product((0, 1), repeat=len(bits)), repeat=2)
+    missing = [pair for pair in every if pair not in measured]
+    if missing:
+        raise BalanceError(f"plan: no measured cycle goes from code {list(missing[0][0])} to {list(missing[0][1])}"
+                           f" ({len(missing)} of {4 ** len(bits)} ordered pairs missing)")
+
+
 def check_plan(laid) -> None:
-    """Refuses a plan whose windows or clock are missing or garbled, or whose register windows do not
-    each hold one flush capture and one evaluation capture."""
+    """Refuses a plan whose windows or clock are missing or garbled, whose register windows do not each
+    hold one flush capture and one evaluation capture, or whose register codes are garbled or incomplete."""
     if not isinstance(laid, dict) or not isinstance(laid.get("cycles"), list) or not laid["cycles"]:
         raise BalanceError("plan: no cycles")
     spec = ALL_CELLS.get(laid.get("cell"))
@@ -257,6 +306,8 @@ def check_plan(laid) -> None:
             halves = (rising_edges(clock, start, middle), rising_edges(clock, middle, end))
             if [len(edges) for edges in halves] != [1, 1]:
                 raise BalanceError(f"plan: cycle {index} does not hold one flush and one evaluation capture")
+    if clock is not None:
+        check_codes(laid)
 
 
 def read_waveform(path: Path) -> list:

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import subprocess
 from pathlib import Path
@@ -114,12 +115,18 @@ def level(line: str, time_ns: float) -> int:
     return {"0": 0, "{vdd}": 1}[held]
 
 
-def test_register_plan_measures_every_ordered_pair_of_codes_once():
+def test_register_plan_measures_every_ordered_pair_of_data_and_scan_codes_once():
     laid = balance.plan(REGISTERS["drsdfp_1"])
     measured = [(tuple(c["previous"]), tuple(c["code"])) for c in laid["cycles"] if c["measured"]]
-    assert laid["pairs"] == ["D"]
-    assert sorted(measured) == [((0,), (0,)), ((0,), (1,)), ((1,), (0,)), ((1,), (1,))]
+    assert laid["pairs"] == ["D"] and laid["bits"] == ["D", "scan"]
+    codes = [(d, scan) for d in (0, 1) for scan in (0, 1)]
+    assert sorted(measured) == [(a, b) for a in codes for b in codes]
     assert sum(not c["measured"] for c in laid["cycles"]) == balance.WARMUP + 1
+    # each ordered pair of D codes comes with both scan values
+    for before in (0, 1):
+        for after in (0, 1):
+            scans = {b[1] for a, b in measured if (a[0], b[0]) == (before, after)}
+            assert scans == {0, 1}
 
 
 def test_each_register_window_holds_one_flush_and_one_evaluation_capture():
@@ -144,16 +151,38 @@ def test_register_driver_inputs_follow_the_plan_in_each_half():
         flush = cycle["start_ns"] + balance.RISE_NS
         evaluation = flush + balance.PERIOD_NS
         assert (level(deck["v_d"], flush), level(deck["v_d_n"], flush)) == (0, 0)
-        bit = cycle["code"][0]
+        bit, scan = cycle["code"]
         assert (level(deck["v_d"], evaluation), level(deck["v_d_n"], evaluation)) == (bit, 1 - bit)
+        assert (level(deck["v_scan"], flush), level(deck["v_scan_n"], flush)) == (0, 0)
+        assert (level(deck["v_scan"], evaluation), level(deck["v_scan_n"], evaluation)) == (scan, 1 - scan)
 
 
 def test_register_deck_loads_the_outputs_with_a_gate_wire_and_the_next_scan_input():
     lines = balance.deck(REGISTERS["drsdfp_1"]).splitlines()
-    assert "xcell clk d d_n 0 0 0 0 0 vcell vcell q q_n drsdfp_1" in lines
+    assert "xcell clk d d_n 0 si si_n 0 0 vcell vcell q q_n drsdfp_1" in lines
     assert "xload q q_n 0 0 vload vload load_y load_y_n drbufp_1" in lines
     assert "xchain clk vload vload 0 q q_n 0 0 vload vload chain_q chain_q_n drsdfp_1" in lines
     assert "cwire_q q 0 2.0f" in lines and "cwire_q_n q_n 0 2.0f" in lines
+
+
+def test_register_scan_inputs_come_from_a_previous_pair_on_the_load_supply():
+    lines = balance.deck(REGISTERS["drsdfp_1"]).splitlines()
+    # its Q and Q_N drive the cell's SI and SI_N; its D rails come from a driver of the scan bit
+    assert "xprevious clk scan scan_n 0 0 0 0 0 vload vload si si_n drsdfp_1" in lines
+    assert "xdrive_scan d_scan d_scan_n 0 0 vload vload scan scan_n drbufp_1" in lines
+    # only the cell draws from vcell, and only the cell's D driver from vdrive
+    instances = [line.split() for line in lines if line.startswith("x")]
+    assert [fields[0] for fields in instances if "vcell" in fields] == ["xcell"]
+    assert [fields[0] for fields in instances if "vdrive" in fields] == ["xdrive_d"]
+
+
+def test_register_deck_refuses_a_previous_pair_with_two_data_pairs(monkeypatch):
+    inputs = ("CLK", "D0", "D0_N", "D1", "D1_N", "SE", "SI", "SI_N")
+    wide = dataclasses.replace(REGISTERS["drsdfp_1"], name="drsdfp_wide", inputs=inputs,
+                               ports=inputs + ("VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"))
+    monkeypatch.setitem(balance.ALL_CELLS, "drsdfp_wide", wide)
+    with pytest.raises(BalanceError, match="2 data pairs"):
+        balance.deck(wide)
 
 
 def garble(laid: dict, change: str) -> dict:
@@ -171,6 +200,16 @@ def garble(laid: dict, change: str) -> dict:
         del laid["cycles"][5]["measured"]
     elif change == "no cycles":
         laid["cycles"] = []
+    elif change == "no bits":
+        del laid["bits"]
+    elif change == "code not bits":
+        laid["cycles"][6]["code"] = [0, 2]
+    elif change == "short code":
+        laid["cycles"][6]["code"] = [0]
+    elif change == "previous not the code before":
+        laid["cycles"][6]["previous"] = [1 - bit for bit in laid["cycles"][5]["code"]]
+    elif change == "an ordered pair unmeasured":
+        laid["cycles"][-1]["measured"] = False
     return laid
 
 
@@ -189,7 +228,8 @@ def test_register_plan_as_built_passes_the_post_script(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("change", ["no clock", "period in words", "two flushes a window", "no end",
-                                    "start in words", "no measured flag", "no cycles"])
+                                    "start in words", "no measured flag", "no cycles", "no bits", "code not bits",
+                                    "short code", "previous not the code before", "an ordered pair unmeasured"])
 def test_garbled_or_missing_register_plan_field_fails(change, tmp_path, monkeypatch):
     laid = garble(balance.plan(REGISTERS["drsdfp_1"]), change)
     with pytest.raises(BalanceError, match="plan"):
