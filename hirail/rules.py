@@ -77,6 +77,8 @@ GATE_LENGTH = Rule("poly.1a", 0.15, "gate length")
 
 # unithd template
 SITE_WIDTH = Rule("unithd", 0.46, "site width")
+ROW_CELL_MAX = Rule("tapcell -distance 14", 27.14,
+                    "widest row cell, 59 sites: the sky130hd flow's taps stand 28 um apart in inner rows")
 CELL_HEIGHT = Rule("unithd", 2.72, "cell height")
 RAIL_WIDTH = Rule("unithd", 0.48, "met1 rail width")
 LI_TRACK_X = (Rule("li1 track", 0.23, "x offset"), Rule("li1 track", 0.46, "x pitch"))

@@ -6,6 +6,7 @@ from hirail.pcells import Drawing, LayoutError
 
 HEIGHT = r.CELL_HEIGHT.nm
 SITE = r.SITE_WIDTH.nm
+MAX_SITES = r.ROW_CELL_MAX.nm // SITE
 RAIL_HALF = r.RAIL_WIDTH.nm // 2
 LI_RAIL_HALF = 85
 
@@ -45,6 +46,9 @@ def width_of(sites: int) -> int:
 def frame(draw: Drawing, sites: int) -> int:
     if sites < 1 or int(sites) != sites:
         raise LayoutError(f"{draw.cell.name}: a cell is a whole number of sites, not {sites}")
+    if sites > MAX_SITES:
+        raise LayoutError(f"{draw.cell.name}: {sites} sites is wider than the {MAX_SITES} sites that fit between "
+                          f"the flow's taps ({r.ROW_CELL_MAX.name})")
     width = width_of(sites)
     draw.box(layers.BOUNDARY, 0, 0, width, HEIGHT)
     draw.box(layers.AREAID_SC, 0, 0, width, HEIGHT)

@@ -58,6 +58,19 @@ def test_cell_width_off_the_site_grid_is_refused(sites):
         template.frame(drawing, sites)
 
 
+def test_a_row_cell_one_site_past_the_tap_gap_is_refused():
+    assert template.MAX_SITES == 59
+    drawing = floorplan.draw(drsdfp.plan(register_widths()))
+    assert drawing.cell.bbox_per_layer(drawing.layout.layer(*layers.BOUNDARY)).width() <= 59 * template.SITE
+    assert template.frame(Drawing.new("frame"), 59) == 59 * template.SITE
+    with pytest.raises(LayoutError, match="60 sites is wider than the 59 sites"):
+        template.frame(Drawing.new("frame"), 60)
+    wide = drsdfp.plan(register_widths())
+    wide.sites = 60
+    with pytest.raises(LayoutError, match="60 sites is wider"):
+        floorplan.draw(wide)
+
+
 def test_whole_sites_give_the_unithd_width():
     drawing = Drawing.new("frame")
     assert template.frame(drawing, 12) == 12 * 460
@@ -153,14 +166,14 @@ def register_widths(**changes):
     return base
 
 
-@pytest.mark.parametrize("change, row", [({"wp_mux": 0.63}, "pfet"), ({"wn_mux": 0.43}, "nfet")])
+@pytest.mark.parametrize("change, row", [({"wp_mux": 0.43}, "pfet"), ({"wn_mux": 0.43}, "nfet")])
 def test_split_column_pads_refuse_a_device_too_wide_for_them(change, row):
-    with pytest.raises(LayoutError, match=f"to the {row} diffusion; the device is too wide"):
+    with pytest.raises(LayoutError, match=f"wider than the {row} row beside the mux's select pads"):
         floorplan.draw(drsdfp.plan(register_widths(**change)))
 
 
 def test_split_column_pads_take_the_widest_devices_that_fit():
-    drawing = floorplan.draw(drsdfp.plan(register_widths(wp_mux=0.62, wn_mux=0.42)))
+    drawing = floorplan.draw(drsdfp.plan(register_widths(wp_mux=0.42, wn_mux=0.42)))
     assert drawing.cell.name == "drsdfp_1"
 
 

@@ -19,12 +19,12 @@ XPCK_a ck_a ckb_a VPWR VPB sky130_fd_pr__pfet_01v8 w={wp_ck} l=0.15
 * inverting scan mux: mx = !D when SE is low, SI_N when SE is high
 XPM1_a pu1_a SE VPWR VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
 XPM2_a mx_a D pu1_a VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
-XPM3_a mx_a sib_a pu2_a VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
-XPM4_a pu2_a seb_a VPWR VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
+XPM4_a mx_a seb_a pu2_a VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
+XPM3_a pu2_a sib_a VPWR VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
 XNM1_a pd1_a seb_a VGND VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
 XNM2_a mx_a D pd1_a VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
-XNM3_a mx_a sib_a pd2_a VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
-XNM4_a pd2_a SE VGND VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
+XNM4_a mx_a SE pd2_a VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
+XNM3_a pd2_a sib_a VGND VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
 * master: pass gate open while CLK is low, inverter, clocked feedback while CLK is high
 XNPM_a m1_a ckb_a mx_a VNB sky130_fd_pr__nfet_01v8 w={wn_pass} l=0.15
 XPPM_a m1_a ck_a mx_a VPB sky130_fd_pr__pfet_01v8 w={wp_pass} l=0.15
@@ -59,12 +59,12 @@ XPCK_b ck_b ckb_b VPWR VPB sky130_fd_pr__pfet_01v8 w={wp_ck} l=0.15
 * inverting scan mux: mx = !D_N when SE is low, SI when SE is high
 XPM1_b pu1_b SE VPWR VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
 XPM2_b mx_b D_N pu1_b VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
-XPM3_b mx_b sib_b pu2_b VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
-XPM4_b pu2_b seb_b VPWR VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
+XPM4_b mx_b seb_b pu2_b VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
+XPM3_b pu2_b sib_b VPWR VPB sky130_fd_pr__pfet_01v8 w={wp_mux} l=0.15
 XNM1_b pd1_b seb_b VGND VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
 XNM2_b mx_b D_N pd1_b VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
-XNM3_b mx_b sib_b pd2_b VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
-XNM4_b pd2_b SE VGND VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
+XNM4_b mx_b SE pd2_b VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
+XNM3_b pd2_b sib_b VGND VNB sky130_fd_pr__nfet_01v8 w={wn_mux} l=0.15
 * master: pass gate open while CLK is low, inverter, clocked feedback while CLK is high
 XNPM_b m1_b ckb_b mx_b VNB sky130_fd_pr__nfet_01v8 w={wn_pass} l=0.15
 XPPM_b m1_b ck_b mx_b VPB sky130_fd_pr__pfet_01v8 w={wp_pass} l=0.15

@@ -1,31 +1,33 @@
 """drsdfp_1: the dual-rail scan register pair, two alike static master-slave flip-flops side by side.
 
 Flip-flop b is drawn from the cell's centre line to the right, and flip-flop a is its mirror image, so
-the two have the same wiring. A translated copy would need CLK and SE each on a met1 track along the
-whole cell, and beside the mux all six tracks are taken. The CLK inverters share the supply contact on
-the centre line and one poly bridge with the CLK pin, and the SE inputs meet on one met1 track across
-the centre. From the centre outwards each flip-flop holds its CLK inverter, the clock inverter beside
-the scan enable inverter, the scan mux, the master, the slave and the output inverter. Each latch pairs
-its pass gate and clocked feedback so that the ck and ckb gates are full columns; the feedback's m2 (s2)
-gate is split into a lone pfet before the latch and a lone nfet after it. The mux's select columns carry
-different nets in the two rows, so each has an nfet pad below the band and a pfet pad above it. Most
-contacts sit 0.34 um from the gates beside them, so that a pad can rise or drop to any met1 track in li1.
+the two have the same wiring. The scan enable inverters share the supply contact on the centre line and
+one poly bridge with the SE pin. From the centre outwards each flip-flop holds its scan enable
+inverter, the scan mux, its scan inverter, its CLK and clock inverters, the master, the slave and the
+output inverter. The mux's select columns carry different nets in the two rows, so each has a pad
+below the band for its nfet and one above it for its pfet. No met1 runs over a pin at the band's
+track, so that the router can land a via on every pin.
 """
 
 from hirail import layers
+from hirail import rules as r
 from hirail import template as t
 from hirail.floorplan import Contact, Floorplan, Gate, Island, Pad, Via, Wire, check_sizing_grid
+from hirail.pcells import LayoutError
 from hirail.sizing import nm
 
 PARAMETERS = ("wn_se", "wp_se", "wn_si", "wp_si", "wn_ck", "wp_ck", "wn_mux", "wp_mux", "wn_pass", "wp_pass",
               "wn_inv", "wp_inv", "wn_fb", "wp_fb", "wn_out", "wp_out")
 PORTS = ("CLK", "D", "D_N", "SE", "SI", "SI_N", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N")
-CORE_SITES = 29
 
-# pad heights: below the band, above it for pfets of 0.62 um, above it for pfets of 0.42 um
+# pad heights: below the band, the band, above it
 LOW, HIGH, TOP = 930, 1410, 1610
-# met1 tracks
+# Pads above the band need narrow pfets: the licon keeps licon.9 to the diffusion above it
+TOP_PFET_MAX = t.PDIFF_TOP - (TOP + 85 + 235)
+LOW_NFET_MAX = LOW - 85 - 190 - t.NDIFF_BOTTOM
+# met1 lines
 M510, M850, M1190, M1530, M1870, M2210 = 510, 850, 1190, 1530, 1870, 2210
+SEB_LINE = M1530
 HALF = 85
 
 
@@ -35,9 +37,11 @@ class Core:
     def __init__(self):
         self.islands, self.gates, self.contacts, self.pads = [], [], [], []
         self.wires, self.vias, self.verticals = [], [], {}
+        self.reach = 0
 
     def island(self, row, x_lo, x_hi, steps):
         self.islands.append((row, x_lo, x_hi, steps))
+        self.reach = max(self.reach, x_hi)
 
     def gate(self, x, net, rows="np", low=0, high=0):
         self.gates.append((x, net, rows, low, high))
@@ -62,6 +66,9 @@ class Core:
     def met1(self, net, x0, y0, x1, y1, pin=False):
         self.wires.append((layers.MET1, net, (x0, y0, x1, y1), pin))
 
+    def line(self, net, x0, x1, y, pin=False):
+        self.met1(net, x0, y - 70, x1, y + 70, pin)
+
     def via(self, net, x, y, wide=True):
         self.vias.append((net, x, y, wide))
 
@@ -76,77 +83,123 @@ class Core:
         self.li(net, x - HALF, low - HALF, x + HALF, high + HALF)
 
 
-def flop(core: Core, w: dict, side: str):
-    """One flip-flop; side "a" or "b" picks its data pins, its output and its net names."""
-    d, si, q = ("D", "SI", "Q_N") if side == "a" else ("D_N", "SI_N", "Q")
-    ckb, ck, seb, mx, m1, m2, s1, s2 = (f"{name}_{side}" for name in ("ckb", "ck", "seb", "mx", "m1", "m2", "s1", "s2"))
+def step(left_gate: int, right_gate: int, left: float, right: float) -> int:
+    """Where a diffusion changes width between two gates: the wider part runs poly.7 past its own gate,
+    and the step keeps poly.4 from the other."""
+    if left < right:
+        return right_gate - 75 - 250
+    return left_gate + 75 + 250
+
+
+def track_near(x: int, centre: int, side: int) -> int:
+    """The li1 track next to local x on one side (1 outwards, -1 inwards); tracks stand at 0.23 um plus
+    whole sites from the cell's left edge."""
+    cell = centre + x
+    below = cell - (cell - r.LI_TRACK_X[0].nm) % t.SITE
+    return (below + (t.SITE if side > 0 and below != cell else 0)) - centre
+
+
+def front(core: Core, w: dict, side: str, centre: int) -> dict:
+    """Scan enable inverter, mux, scan inverter and clock inverters; returns the x of what the master
+    joins to."""
+    d, si = ("D", "SI_N") if side == "a" else ("D_N", "SI")
+    seb, sib, mx, ckb, ck = (f"{name}_{side}" for name in ("seb", "sib", "mx", "ckb", "ck"))
     band = t.PAD_Y
 
-    # CLK inverter; the centre contact and the CLK bridge belong to both flip-flops
-    ckb_v = 555
-    core.gate(215, "CLK")
+    # scan enable inverter; the centre contact and the SE bridge belong to both flip-flops
+    se_g, seb_v = 215, 555
+    core.gate(se_g, "SE")
+    core.contact(seb_v, seb, seb, vertical=seb)
+    core.via(seb, seb_v, SEB_LINE)
+
+    # scan mux: the first select column takes seb below and SE above. In the scan leg the select device
+    # sits next to mx and the sib device at the rail, so that with SE low the stack's inner node follows
+    # sib alone and not D (1.2% of balance when the two were the other way round).
+    s1, g1 = 1075, 1290
+    g2 = g1 + 480
+    mx_v = g2 + 340
+    g3 = mx_v + 340
+    g4 = g3 + 420
+    s2 = g4 + 215
+    core.contact(s1, "VGND", "VPWR")
+    core.contact(mx_v, mx, mx, vertical=mx)
+    core.contact(s2, "VGND", "VPWR")
+    core.gate(g1, seb, "n", high=LOW + 75)
+    core.gate(g1, "SE", "p", low=TOP - 75)
+    core.pad(g1, seb, LOW, tall=False)
+    core.li(seb, seb_v - HALF, LOW - HALF, g1, LOW + HALF)
+    core.poly("SE", se_g - 75, TOP - 75, g1 + 75, TOP + 75)
+    core.gate(g2, d)
+    core.pad(g2, d, band)
+    core.gate(g3, "SE", "n", high=LOW + 165)
+    core.gate(g3, seb, "p", low=TOP - 165)
+    core.pad(g3, "SE", LOW, pin=False)
+    core.via("SE", g3, M850)
+    core.pad(g3, seb, TOP)
+    core.via(seb, g3, SEB_LINE)
+    core.line(seb, seb_v, g3, SEB_LINE)
+    core.gate(g4, sib)
+    core.poly(sib, g4, band - 165, s2, band + 165)
+    core.pad(s2, sib, band, pin=False)
+    # mx leaves on met1 a little to the left of its column, clear of the select pads' mcons
+    for y in (M510, M1870):
+        core.li(mx, mx_v - 205, y - HALF, mx_v, y + HALF)
+        core.via(mx, mx_v - 120, y)
+
+    # scan inverter and CLK inverter around one supply contact, the scan inverter's output towards the mux
+    sib_v = s2 + 520
+    si_g = sib_v + 340
+    s3 = si_g + 215
+    clk_g = s3 + 340
+    ckb_v = clk_g + 340
+    core.island("n", s1, s2, [(s1, w["wn_mux"])])
+    core.island("p", s1, s2, [(s1, w["wp_mux"])])
+    for row in ("n", "p"):
+        left, right = w[f"w{row}_si"], w[f"w{row}_ck"]
+        core.island(row, sib_v, ckb_v, [(sib_v, left), (step(si_g, clk_g, left, right), right)])
+    core.contact(sib_v, sib, sib, vertical=sib)
+    core.gate(si_g, si)
+    core.pad(si_g, si, band)
+    core.li(si, si_g, band - HALF, track_near(si_g, centre, 1) + HALF, band + HALF, pin=True)
+    core.li(sib, s2, band - HALF, sib_v, band + HALF)
+    core.contact(s3, "VGND", "VPWR")
     core.contact(ckb_v, ckb, ckb, vertical=ckb)
+    core.gate(clk_g, "CLK")
+    core.pad(clk_g, "CLK", band + 160)
+    core.li("CLK", clk_g - HALF, band + 160 - HALF, clk_g + HALF, M2210 + HALF, pin=True)
+    core.li("CLK", track_near(clk_g, centre, -1) - HALF, 1525, clk_g, 1695, pin=True)
+    core.via("CLK", clk_g, M2210)
     core.via(ckb, ckb_v, M1530)
 
-    # clock inverter and scan enable inverter around one supply contact
-    ck_v, k2, vs2, a, seb_v = 1075, 1415, 1630, 1905, 2245
-    core.island("n", ck_v, seb_v, [(ck_v, w["wn_ck"]), (vs2 + 125, w["wn_se"])])
-    core.island("p", ck_v, seb_v, [(ck_v, w["wp_ck"]), (vs2 + 125, w["wp_se"])])
+    # clock inverter from ckb into ck, sharing the master's first supply contact; ckb comes down from its line
+    ck_v = ckb_v + 520
+    ckb_g = ck_v + 340
+    start = ckb_g + 340
+    core.island("n", ck_v, start, [(ck_v, w["wn_ck"])])
+    core.island("p", ck_v, start, [(ck_v, w["wp_ck"])])
     core.contact(ck_v, ck, ck, vertical=ck)
-    core.contact(vs2, "VGND", "VPWR", p_from=1865)
-    core.contact(seb_v, seb, seb, vertical=seb)
-    core.via(ck, ck_v, M1190)
-    core.gate(k2, ckb)
-    core.pad(k2, ckb, HIGH, flat=True)
-    core.li(ckb, k2 - HALF, HIGH - HALF, k2 + 125, M1530 + HALF)
-    core.via(ckb, k2 + 40, M1530)
-    core.gate(a, "SE")
-    core.pad(a, "SE", LOW, flat=True)
-    core.li("SE", 1595, M850 - HALF, a + HALF, LOW + HALF, pin=True)
-    core.via("SE", 1760, M850)
+    core.contact(start, "VGND", None)
+    core.gate(ckb_g, ckb)
+    core.pad(ckb_g, ckb, band)
+    core.riser(ckb, ckb_g, band, M1530)
+    core.via(ckb, ckb_g, M1530)
+    core.li(ck, ck_v - 205, M1190 - HALF, ck_v, M1190 + HALF)
+    core.via(ck, ck_v - 120, M1190)
+    return {"clk": clk_g, "ck": ck_v, "ckb": ckb_v, "mx": mx_v, "se": g3, "start": start}
 
-    # scan mux; a li1 post in the break joins SE's two tracks
-    se_v, vs3, s1g, dg, mx_v, sig, s2g, vs4 = 2630, 3060, 3400, 3910, 4250, 4590, 5100, 5440
-    core.li("SE", se_v - HALF, M850 - HALF, se_v + HALF, M1870 + HALF)
-    core.via("SE", se_v, M850)
-    core.via("SE", se_v, M1870)
-    core.island("n", vs3, vs4, [(vs3, w["wn_mux"])])
-    core.contact(vs3, "VGND", "VPWR")
-    core.contact(mx_v, mx, mx, vertical=mx)
-    core.contact(vs4, "VGND", "VPWR")
-    core.via(mx, mx_v, M510)
-    core.via(mx, mx_v, M1870)
-    core.drop(seb, seb_v, M510)
-    core.drop(seb, seb_v, M2210)
-    core.gate(s1g, seb, "n", high=LOW + 135)
-    core.gate(s1g, "SE", "p", low=HIGH - 135)
-    core.pad(s1g, seb, LOW, flat=True)
-    core.riser(seb, s1g, LOW, M510)
-    core.via(seb, s1g, M510)
-    core.pad(s1g, "SE", HIGH, flat=True, tall=False, pin=False)
-    core.riser("SE", s1g, HIGH, M1870)
-    core.via("SE", s1g, M1870)
-    core.gate(dg, d)
-    core.pad(dg, d, LOW)
-    core.gate(sig, si)
-    core.pad(sig, si, LOW)
-    core.li(si, sig - HALF, LOW - HALF, sig + 240, LOW + HALF, pin=True)
-    core.gate(s2g, "SE", "n", high=LOW + 135)
-    core.gate(s2g, seb, "p", low=HIGH - 135)
-    core.pad(s2g, "SE", LOW, flat=True, pin=False)
-    core.via("SE", s2g, M850)
-    core.pad(s2g, seb, HIGH, flat=True, tall=False)
-    core.riser(seb, s2g, HIGH, M2210)
-    core.via(seb, s2g, M2210)
-    core.met1("SE", a, M850 - 70, s2g, M850 + 70)
-    core.met1("SE", se_v, M1870 - 70, s1g, M1870 + 70)
-    core.met1(seb, seb_v, M510 - 70, s1g, M510 + 70)
-    core.met1(seb, seb_v, M2210 - 70, s2g, M2210 + 70)
+
+def latches(core: Core, w: dict, side: str, at: dict):
+    """Master, slave and output inverter, drawn from the master's first supply contact outwards."""
+    q = "Q_N" if side == "a" else "Q"
+    ckb, ck, mx, m1, m2, s1, s2 = (f"{name}_{side}" for name in ("ckb", "ck", "mx", "m1", "m2", "s1", "s2"))
+    band = t.PAD_Y
+    o = at["start"] - 5440
 
     # master: the ckb and ck columns each join a pass device and a feedback device
-    gp, mx_n, xg, m1_v, yg, mx_p = 5790, 5960, 6300, 6640, 6980, 7320
-    m2p, gn, vs5, h, vs6, m2n = 7840, 7700, 7965, 8180, 8395, 8520
-    core.island("p", vs3, mx_p, [(vs3, w["wp_mux"]), (vs4 + 125, w["wp_fb"]), (m1_v + 125, w["wp_pass"])])
+    vs4 = 5440 + o
+    gp, mx_n, xg, m1_v, yg, mx_p = (x + o for x in (5790, 5960, 6300, 6640, 6980, 7320))
+    m2p, gn, vs5, h, vs6, m2n = (x + o for x in (7840, 7700, 7965, 8180, 8395, 8520))
+    core.contact(vs4, None, "VPWR")
     core.contact(mx_n, mx, None)
     core.contact(m1_v, m1, m1, vertical=m1)
     core.contact(mx_p, None, mx)
@@ -160,8 +213,8 @@ def flop(core: Core, w: dict, side: str):
     core.gate(h, m1)
     core.drop(mx, mx_n, M510)
     core.drop(mx, mx_p, M1870)
-    core.met1(mx, mx_v, M510 - 70, mx_n, M510 + 70)
-    core.met1(mx, mx_v, M1870 - 70, mx_p, M1870 + 70)
+    core.line(mx, at["mx"] - 120, mx_n, M510)
+    core.line(mx, at["mx"] - 120, mx_p, M1870)
     core.pad(gp, m2, band)
     core.riser(m2, gp, band, M2210)
     core.via(m2, gp, M2210)
@@ -173,7 +226,7 @@ def flop(core: Core, w: dict, side: str):
     core.via(m1, m1_v, M850)
     core.pad(h, m1, LOW)
     core.via(m1, h, M850)
-    core.met1(m1, m1_v, M850 - 70, h, M850 + 70)
+    core.line(m1, m1_v, h, M850)
     # m2: the lone nfet gate's pad, the pfet drain and the nfet drain meet in li1
     core.pad(gn, m2, band)
     core.li(m2, gn - HALF, band - HALF, m2p + HALF, 1990)
@@ -182,8 +235,9 @@ def flop(core: Core, w: dict, side: str):
     core.drop(m2, m2p, M2210, reach=1990)
 
     # slave, drawn as the master
-    gp2, yg2, s1_v, xg2, m2p2 = 8860, 9280, 9680, 10020, 10360
-    gn2, s2p, vs7, h2, vs8, s2n = 10740, 10880, 11005, 11220, 11435, 11560
+    gp2, yg2, s1_v, xg2, m2p2 = (x + o for x in (8860, 9280, 9680, 10020, 10360))
+    gn2, s2p, vs7, h2, vs8, s2n = (x + o for x in (10740, 10880, 11005, 11220, 11435, 11560))
+    core.island("p", vs4, mx_p, [(vs4, w["wp_fb"]), (m1_v + 125, w["wp_pass"])])
     core.island("p", m2p, m2p2, [(m2p, w["wp_inv"]), (vs6 + 125, w["wp_fb"]), (s1_v + 125, w["wp_pass"])])
     core.island("n", mx_n, s2n, [(mx_n, w["wn_pass"]), (m1_v + 125, w["wn_fb"]), (vs5 + 125, w["wn_inv"]),
                                  (m2n + 125, w["wn_pass"]), (s1_v + 125, w["wn_fb"]), (vs7 + 125, w["wn_inv"])])
@@ -217,13 +271,14 @@ def flop(core: Core, w: dict, side: str):
     core.li(s2, gn2 - HALF, 1265, s2n + HALF, 1435)
     core.li(s2, s2n - HALF, 255, s2n + HALF, 1435)
     core.drop(s2, s2p, M1870)
-    core.met1(s2, gp2, M1870 - 70, s2p, M1870 + 70)
-    core.met1(m2, gp, M2210 - 70, m2p2, M2210 + 70)
-    core.met1(ck, ck_v, M1190 - 70, yg2, M1190 + 70)
-    core.met1(ckb, ckb_v, M1530 - 70, xg2, M1530 + 70)
+    core.line(s2, gp2, s2p, M1870)
+    core.line(m2, gp, m2p2, M2210)
+    core.line(ck, at["ck"] - 120, yg2, M1190)
+    core.line(ckb, at["ckb"], xg2, M1530)
 
     # output inverter
-    vs9, og, q_v = 12080, 12295, 12650
+    vs9, og = (x + o for x in (12080, 12295))
+    q_v = og + 400
     core.island("n", vs9, q_v, [(vs9, w["wn_out"])])
     core.island("p", vs9, q_v, [(vs9, w["wp_out"])])
     core.contact(vs9, "VGND", "VPWR", p_from=1605)
@@ -232,7 +287,18 @@ def flop(core: Core, w: dict, side: str):
     core.pad(og, s1, band)
     core.li(s1, og - HALF, M850 - HALF, og + HALF, band)
     core.via(s1, og, M850)
-    core.met1(s1, s1_v, M850 - 70, og, M850 + 70)
+    core.line(s1, s1_v, og, M850)
+    return og
+
+
+def flop(core: Core, w: dict, side: str, centre: int = 0):
+    for row, key, limit in (("n", "wn_mux", LOW_NFET_MAX), ("p", "wp_mux", TOP_PFET_MAX)):
+        if nm(w[key]) > limit:
+            raise LayoutError(f"drsdfp_1: {key} = {w[key]:.2f} um is wider than the {row}fet row beside the "
+                              f"mux's select pads allows ({limit / 1000:.2f} um)")
+    at = front(core, w, side, centre)
+    core.outer_gate = latches(core, w, side, at)
+    core.at = at
     return core
 
 
@@ -268,24 +334,40 @@ def mirrored(core: Core, sign: int, centre: int):
     return islands, gates, contacts, pads, wires, vias, verticals
 
 
+def half_width(widths: dict) -> int:
+    """Distance from the centre line to the cell edge: the outer pfet gate, its hvtp.4 space and leg."""
+    core = flop(Core(), widths, "b")
+    edge = max(core.outer_gate + 75 + 180 + t.HVTP_LEG_MIN, core.reach + 125 + 135)
+    return edge
+
+
 def plan(widths: dict) -> Floorplan:
     check_sizing_grid("drsdfp_1", widths)
-    sites = 2 * CORE_SITES
-    centre = CORE_SITES * t.SITE
+    half = half_width(widths)
+    sites = -(-2 * half // t.SITE)
+    centre = sites * t.SITE // 2
     islands, gates, contacts, pads, wires, vias, verticals = [], [], [], [], [], [], {}
+    reach = {}
     for side, sign in (("a", -1), ("b", 1)):
-        core = flop(Core(), widths, side)
-        for total, part in zip((islands, gates, contacts, pads, wires, vias), mirrored(core, sign, centre)[:6]):
+        core = flop(Core(), widths, side, centre)
+        pieces = mirrored(core, sign, centre)
+        for total, part in zip((islands, gates, contacts, pads, wires, vias), pieces[:6]):
             total.extend(part)
-        verticals.update(mirrored(core, sign, centre)[6])
+        verticals.update(pieces[6])
+        reach = core.at
 
-    # centre: the CLK inverters' shared supply contact, their bridge and the CLK pin
-    islands += [Island("n", centre - 555, centre + 555, [(centre - 555, nm(widths["wn_ck"]))]),
-                Island("p", centre - 555, centre + 555, [(centre - 555, nm(widths["wp_ck"]))])]
+    # centre: the scan enable inverters' shared supply contact, their bridge and the SE pad. CLK and SE
+    # run on met1 between the flip-flops, and each line is part of its pin, so the router can take either.
+    islands += [Island("n", centre - 555, centre + 555, [(centre - 555, nm(widths["wn_se"]))]),
+                Island("p", centre - 555, centre + 555, [(centre - 555, nm(widths["wp_se"]))])]
     contacts += [Contact("n", centre, "VGND"), Contact("p", centre, "VPWR")]
-    pads.append(Pad(centre, "CLK"))
-    wires.append(Wire(layers.MET1, "SE", (centre - 1905, M850 - 70, centre + 1905, M850 + 70)))
-    wires.append(Wire(layers.LI, "CLK", (centre - 250, t.PAD_Y - HALF, centre + 250, t.PAD_Y + HALF), pin=True))
+    pads.append(Pad(centre, "SE"))
+    wires.append(Wire(layers.LI, "SE", (centre - 250, t.PAD_Y - HALF, centre + 250, t.PAD_Y + HALF), pin=True))
+    wires.append(Wire(layers.LI, "SE", (centre - HALF, M850 - HALF, centre + HALF, t.PAD_Y), pin=True))
+    vias.append(Via("SE", centre, M850))
+    wires.append(Wire(layers.MET1, "SE", (centre - reach["se"], M850 - 70, centre + reach["se"], M850 + 70), pin=True))
+    wires.append(Wire(layers.MET1, "CLK", (centre - reach["clk"] - 85, M2210 - 70, centre + reach["clk"] + 85,
+                                             M2210 + 70), pin=True))
     return Floorplan(
         name="drsdfp_1", sites=sites, islands=islands, gates=gates, contacts=contacts, pads=pads,
         bridges=[(centre - 215, centre + 215)], jogs=[], verticals=verticals, tracks={},
