@@ -41,6 +41,28 @@ Each has an energy-balance bench (balance_CELL). What signoff passes for each ce
 still open (the rest of the planned library, the sizing loop, the proof block and any figure not met),
 is on `signoff/pending` and in the library guide, doc/library.rst.
 
+## Pin-access trial
+
+`make access` places and routes a small block of our row cells with OpenROAD-flow-scripts (`$FLOW_HOME`)
+on the sky130hd platform and checks that the router could reach every pin. The block, block/access,
+holds four drsdfp_1 in one scan chain, with their D rails driven by drxor2p_1, drxor2n_1, drbufp_1 and
+drbufn_1. Every input and output is on a net with another pin, and our instances and nets are
+dont_touch, so the flow routes the netlist as written. The four registers are fixed one in each
+orientation a row can hold (N, FS, FN and S), and the rest is placed by the flow. It runs on 2 threads
+with a fixed seed up to detailed routing, in about a minute and a half. All of its output goes to
+build/access, and what it prints to build/access/flow.txt.
+
+`python3 -m hirail.access` then reads the global and detailed routing logs and the routed DEF. It fails
+when
+
+* the router reports a pin without an access point, in either log
+* the detailed router ends with a DRC violation
+* no drsdfp_1 is placed in N, or none in FS
+* a log or the DEF is missing or empty, or holds a line that it cannot parse
+
+The router names only the first pin without an access point in each instance, so a failing run can
+hide more pins behind the one it names. DRC and LVS of a routed block are `signoff`'s, not this trial's.
+
 ## Layout
 
 | folder | contents |
@@ -50,4 +72,5 @@ is on `signoff/pending` and in the library guide, doc/library.rst.
 | signoff/ | hirail.toml, the locked hirail.limits.toml and pending |
 | lef/, lib/, verilog/ | committed views, equal to the ones the build writes |
 | doc/ | library guide, design review, CI times |
+| block/access/ | the pin-access trial: netlist, constraints, ORFS configuration and placement script |
 | tests/ | pytest tests; tests/cases/ holds our own inputs, tests/faults/ the planted-bug patches |
