@@ -70,7 +70,7 @@ access: build/.access
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-test: all
+test: all build/.access
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 	$(PYTHON) -m hirail.balance --report build/signoff/hirail/report.json

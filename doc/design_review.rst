@@ -5,8 +5,9 @@ Every finding below was shown with a failing case in a simulation or a worked ex
 changed. Findings DR1 to DR9 come from the review of the architecture before any design work. R1 and R2
 are reviews of changes we proposed while laying out the first cells. S1 and S2 are cases from a second
 reading of the plan, each run in a short schematic simulation. C1 to C3 come from the review of the
-register characteriser, which changed how DR4's searches run. A part that is not built yet is named in the last
-column, and its check lands with it.
+register characteriser, which changed how DR4's searches run. RB1 and RB4 come from the review of the
+block, pipeline, balance and loop plans and changed the register pair. A part that is not built yet is
+named in the last column, and its check lands with it.
 
 .. list-table::
    :header-rows: 1
@@ -149,4 +150,24 @@ column, and its check lands with it.
      - A reader thread with a deadline of 1800 s a command; on expiry the process is killed and the
        characterisation fails.
      - tests/test_sequential.py, with a fake ngspice that never answers.
-
+   * - RB1
+     - high
+     - With SE high the old drsdfp_1 gave Q = !SI_N and Q_N = !SI, so a pair holding a flush (0, 0) was
+       shifted into the next pair as (1, 1), which no P gate may take. A probe on the extracted netlists
+       at tt put a drxor2p_1 fed that way at 0.36 V on both outputs, drawing 139 uA from VPWR.
+     - An inverter on each scan rail inside the pair, crossed: flip-flop a captures !SI_N and b captures
+       !SI, so a scanned flush gives Q = Q_N = 0 and an evaluated SI gives Q = SI. The first schematic
+       with the inverters put each scan leg's sib device next to mx, and a chain-driven balance bench
+       read 1.24% at tt. The select device now sits next to mx and the sib device at the rail.
+     - signoff logic on drsdfp_1 at tt and ss (the legal key allows SI = SI_N = 0 with SE high);
+       tests/test_sequential.py for the model; balance_drsdfp_1 with SI and SI_N from a previous pair.
+       The pipeline bench's scan leg comes with the proof block.
+   * - RB4
+     - medium
+     - The sky130hd flow places taps 14 um apart in a block's first and last rows and 28 um apart,
+       staggered, in the others, so a 58-site pair fits only an inner-row gap, and a 60% floorplan of the
+       dual-rail half offers 7 such gaps for 12 pairs.
+     - A 59-site limit on every row cell in the rule table, which the template enforces. drsdfp_1 was
+       redrawn with the scan inverters at 59 sites. The block's floorplan is sized from the tap gaps.
+     - tests/test_layout.py (60 sites refused, 59 drawn); the pin-access trial places drsdfp_1 in both
+       row orientations. The block floorplan comes with the proof block.

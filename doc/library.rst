@@ -109,10 +109,43 @@ side.
 Scan register pair
 ------------------
 
-drsdfp_1 holds two static master-slave scan flip-flops, a and b, with 64 devices. Flip-flop a captures
-D (or SI when SE is high) at the rising edge of CLK, and b captures D_N (or SI_N). Q is the inverted
-state of b and Q_N that of a, so a flush capture (D = D_N = 1) gives Q = Q_N = 0 and an evaluation
-gives Q = D.
+drsdfp_1 holds two static master-slave scan flip-flops, a and b, with 68 devices. Flip-flop a captures
+D at the rising edge of CLK, and b captures D_N. Q is the inverted state of b and Q_N that of a, so a
+flush capture (D = D_N = 1) gives Q = Q_N = 0 and an evaluation gives Q = D.
+
+With SE high the scan rails cross through an inverter each: a captures !SI_N and b captures !SI. A
+scanned flush (SI = SI_N = 0) then gives Q = Q_N = 0, and an evaluated SI gives Q = SI, so Q and Q_N of
+one pair go straight into SI and SI_N of the next and a flush shifts along the chain as a flush. Without
+the crossing, a pair holding a flush when SE rose would pass (1, 1) on, which no P gate may take (RB1 in
+the design review). Both rails of the scan input see one inverter each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - precharge
+     - role
+   * - D, D_N
+     - input
+     - 1
+     - data, from P gates
+   * - SI, SI_N
+     - input
+     - 0
+     - scan data, from the previous pair's Q and Q_N
+   * - SE
+     - input
+     - none
+     - scan enable, high to shift
+   * - CLK
+     - input
+     - none
+     - captures at the rising edge
+   * - Q, Q_N
+     - output
+     - 0
+     - to P gates, or to the next pair's SI and SI_N
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +153,8 @@ gives Q = D.
    * - stage, in each flip-flop
      - devices
    * - scan enable inverter, SE to seb
+     - 2
+   * - scan inverter, SI_N to sib_a or SI to sib_b
      - 2
    * - clock buffers, CLK to ckb to ck
      - 4
@@ -132,22 +167,42 @@ gives Q = D.
    * - output inverter from s1
      - 2
 
-Each flip-flop has its own clock buffers and scan enable inverter, so the two halves carry the same
-load whatever the data, and the CLK and SE pins see two equal inputs. The cell is 58 sites wide
-(26.68 um), against 21 for sky130_fd_sc_hd__sdfxtp_1, which is one flip-flop of 32 devices. At ss, with
-a 0.0531 ns clock slew and 2.68 fF, clock to Q is 416 ps rising and 433 ps falling, interpolated in the
-ss Liberty of the landing that added the register, against 616 ps and 564 ps in the kit's Liberty for
-sdfxtp_1.
+Each flip-flop has its own clock buffers, scan enable inverter and scan inverter, so the two halves carry
+the same load whatever the data, and the CLK and SE pins see two equal inputs. In the mux, each scan
+stack has its select device (seb in the pfet stack, SE in the nfet stack) next to mx and the sib device
+at the rail. With SE low the stack's inner node then follows sib and never D. The first schematic with
+the scan inverters had them the other way round, and the balance bench below read 1.24% at tt, because
+the inner node was charged from mx as D and sib together decided.
+
+The cell is 59 sites wide (27.14 um), the widest row cell that fits between the sky130hd flow's taps
+(RB4), against 21 for sky130_fd_sc_hd__sdfxtp_1, which is one flip-flop of 32 devices. At ss, with a
+0.0531 ns clock slew and 2.68 fF, clock to Q is 387 ps rising and 425 ps falling, interpolated in the ss
+Liberty of this landing, against 616 ps and 564 ps in the kit's Liberty for sdfxtp_1. At tt, with 3.44 fF,
+it is 255 ps and 280 ps.
 
 Flip-flop b is drawn from the centre line to the right and a is its mirror image, so the two have the
-same wiring. A translated copy would need CLK and SE on met1 along the whole cell, and beside the mux all
-six tracks are taken. The CLK inverters share the supply contact on the centre line and one poly bridge
-that carries the CLK pin. The pass gates and the clocked feedback are laid so that the ck and ckb gates
-are full columns. The mux's select gates carry different nets in the two rows, so those columns have an
-nfet pad below the band and a pfet pad above it, which limits them to 0.42 um nfets and 0.62 um pfets.
-Most contacts sit 0.34 um from the gates beside them so that any pad can reach any met1 track in li1,
-and this spacing, not the device count, sets the width. The next layout should tighten it where a pad
-does not pass a row.
+same wiring. From the centre outwards each flip-flop holds its scan enable inverter, the mux, the scan
+inverter and CLK inverter around one supply contact, the clock inverter, the master, the slave and the
+output inverter. The scan enable inverters share the supply contact on the centre line and one poly
+bridge that carries the SE pad. The mux's first select column takes seb from the scan enable inverter's
+output in li1 below the band and SE over a poly bar above it. The select column next to mx takes SE and
+seb from met1 lines at 0.85 um and 1.53 um, through a pad below the band and one above it, so the mux's
+devices must be 0.42 um at most. The clock inverters sit just before the master, so ck and ckb run on
+met1 only over the latches, and CLK runs between the two flip-flops on a met1 line at 2.21 um. The pass
+gates and the clocked feedback are laid so that the ck and ckb gates are full columns.
+
+Every pin leaves room for a via from met1. No met1 of the cell runs within 0.14 um of a landing on the
+D, D_N, SI and SI_N pads at the band's track (1.19 um), and Q and Q_N are full-height li1 verticals at
+the cell's ends. SE and CLK run on met1 between the flip-flops, and those lines are part of their pins,
+so the router can reach either pin on met1 as well as on its li1 pads. Each li1 pin shape covers an hd
+li1 track crossing, with a short li1 tab where the pad itself sits between tracks (SI, SI_N and CLK).
+
+The old 58-site layout put met1 over its D, D_N and SE pads, and a trial place and route found no access
+point for them. `make access` places and routes block/access, four drsdfp_1 in one scan chain (one in
+each row orientation, N, FS, FN and S) with the XORs and buffers driving their data rails, on the
+sky130hd flow through detailed routing, and hirail/access.py fails on any pin without an access point,
+any DRC violation left by the router, or a register that is not placed both in an N and an FS row. In
+this landing it passed, with every pin reached and no violations.
 
 Views and characterisation
 --------------------------
@@ -319,49 +374,19 @@ into the second pair's scan inputs, which counts as the cell's. So the drivers' 
 drivers only. The clock source's own charge is not counted, but the cell's clock buffers draw from the
 cell's supply and count in every cycle.
 
-With SE, SI and SI_N held at 0, signoff's run of balance_drsdfp_1 on the extracted netlist, in the landing
-that added the register, gave a spread of 0.029% at tt and 0.023% at ss (the cell alone gave the same to
-two figures), with 164 fC per cycle at tt and 148 fC at ss. Exactly one flip-flop changes in each
-capture, and the two flip-flops are mirror images with their own clock buffers, so the charge barely
-depends on the code.
+In signoff's run of balance_drsdfp_1 on the extracted netlist of this landing, the spread was 0.199% at
+tt and 0.206% at ss (the cell alone gave the same), with 155 fC per cycle at tt and 139 fC at ss.
+Exactly one flip-flop changes in each capture, and the two flip-flops are mirror images with their own
+clock buffers, so the charge barely depends on the code.
 
-With the scan inputs driven from a previous pair, signoff sim on the schematic netlist with the scan
-inverters (whose layout is not drawn yet) gives the figures below. The schematic with the old tie is
-there for comparison.
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench, schematic netlist
-     - spread_pct tt
-     - spread_pct ss
-     - cell alone tt
-     - cell alone ss
-     - charge per cycle tt
-     - charge per cycle ss
-   * - SI and SI_N from a previous pair
-     - 1.24%
-     - 1.37%
-     - 1.24%
-     - 1.36%
-     - 74.9 fC
-     - 66.2 fC
-   * - SI and SI_N held at 0
-     - 0.051%
-     - 0.035%
-     - 0.050%
-     - 0.034%
-     - 72.1 fC
-     - 63.7 fC
-
-This meets the specification's 5% but not the 1% aimed at. The evaluation half draws 0.7 to 0.9 fC more
-when D equals the scan bit than when it differs, whatever the codes before. With SE low, each scan stack
-of the mux is cut off by its SE-driven device at the rail, but its other device, driven from the scan
-inverter, sits next to mx. So when SI moves, the node between them is charged from mx through a pfet to
-VDD or through an nfet to a threshold below it, as D and SI together decide. In a copy of the schematic
-netlist with the two devices of each scan stack swapped, the scan inverter's device at the rail, the same
-bench gives 0.13% at tt and 0.14% at ss. The stacks follow the layout's diffusion, so the swap belongs to
-the redrawn layout and its schematic.
+The scan stacks' order was set by the same bench. On the schematic netlist with the scan inverters and
+the sib device next to mx, the spread was 1.24% at tt and 1.37% at ss, because the evaluation half drew
+0.7 to 0.9 fC more when D equalled the scan bit than when it differed. The inner node between the sib
+device and the SE-driven device at the rail was charged from mx through a pfet to VDD, or through an
+nfet to a threshold below it, as D and sib together decided. A copy of that schematic netlist with the
+two devices of each scan stack swapped, as they are now drawn, gave 0.13% at tt and 0.14% at ss.
+Before the scan inverters, with SE, SI and SI_N held at 0, the old layout gave 0.029% at tt and 0.023%
+at ss.
 
 The rules below come from the second review of the plan (S1 and S2). The second is in the balance
 benches already; both apply to cells not built yet.

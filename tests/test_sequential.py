@@ -184,7 +184,13 @@ def test_register_liberty_has_two_flip_flops_and_every_constraint(monkeypatch):
     text = verilog.register_module(spec, library, "lib/test.lib")
     assert "(posedge CLK => (Q -: D_N)) = (0.1220, 0.1420);" in text
     assert "$setuphold(posedge CLK, D, 0.3600, -0.3500);" in text
-    assert "state_b <= (D_N&~SE) | (SI_N&SE);" in text
+    assert "state_b <= (D_N&~SE) | (~SI&SE);" in text
+
+
+@pytest.mark.parametrize("si, si_n, q, q_n", [(0, 0, 0, 0), (1, 0, 1, 0), (0, 1, 0, 1)])
+def test_a_scanned_flush_stays_a_flush_and_an_evaluated_scan_bit_passes_straight(si, si_n, q, q_n):
+    pins = {"CLK": 1, "D": 1, "D_N": 1, "SE": 1, "SI": si, "SI_N": si_n}
+    assert sequential.outputs_of(SPEC, sequential.states_after(SPEC, pins)) == {"Q": q, "Q_N": q_n}
 
 
 def test_latch_nodesets_follow_the_captured_state(tmp_path):

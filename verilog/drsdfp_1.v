@@ -7,18 +7,18 @@ module drsdfp_1 (CLK, D, D_N, SE, SI, SI_N, Q, Q_N);
     output Q, Q_N;
     reg state_a, state_b;
     always @(posedge CLK) begin
-        state_a <= (D&~SE) | (SI&SE);
-        state_b <= (D_N&~SE) | (SI_N&SE);
+        state_a <= (D&~SE) | (~SI_N&SE);
+        state_b <= (D_N&~SE) | (~SI&SE);
     end
     assign Q = ~state_b;
     assign Q_N = ~state_a;
     specify
-        (posedge CLK => (Q -: D_N)) = (0.2742, 0.2857);
-        (posedge CLK => (Q_N -: D)) = (0.2742, 0.2857);
-        $setuphold(posedge CLK, D, 0.2759, -0.1522);
-        $setuphold(posedge CLK, D_N, 0.2759, -0.1522);
-        $setuphold(posedge CLK, SE, 0.3563, -0.1415);
-        $setuphold(posedge CLK, SI, 0.2791, -0.1666);
-        $setuphold(posedge CLK, SI_N, 0.2777, -0.1666);
+        (posedge CLK => (Q -: D_N)) = (0.2553, 0.2804);
+        (posedge CLK => (Q_N -: D)) = (0.2553, 0.2804);
+        $setuphold(posedge CLK, D, 0.4095, -0.1845);
+        $setuphold(posedge CLK, D_N, 0.4095, -0.1832);
+        $setuphold(posedge CLK, SE, 0.3814, -0.1880);
+        $setuphold(posedge CLK, SI, 0.3912, -0.2515);
+        $setuphold(posedge CLK, SI_N, 0.3912, -0.2515);
     endspecify
 endmodule

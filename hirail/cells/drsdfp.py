@@ -20,8 +20,8 @@ PARAMETERS = ("wn_se", "wp_se", "wn_si", "wp_si", "wn_ck", "wp_ck", "wn_mux", "w
               "wn_inv", "wp_inv", "wn_fb", "wp_fb", "wn_out", "wp_out")
 PORTS = ("CLK", "D", "D_N", "SE", "SI", "SI_N", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N")
 
-# pad heights: below the band, the band, above it
-LOW, HIGH, TOP = 930, 1410, 1610
+# pad heights below and above the band
+LOW, TOP = 930, 1610
 # Pads above the band need narrow pfets: the licon keeps licon.9 to the diffusion above it
 TOP_PFET_MAX = t.PDIFF_TOP - (TOP + 85 + 235)
 LOW_NFET_MAX = LOW - 85 - 190 - t.NDIFF_BOTTOM
@@ -37,7 +37,7 @@ class Core:
     def __init__(self):
         self.islands, self.gates, self.contacts, self.pads = [], [], [], []
         self.wires, self.vias, self.verticals = [], [], {}
-        self.reach = 0
+        self.reach, self.outer_gate, self.at = 0, 0, {}
 
     def island(self, row, x_lo, x_hi, steps):
         self.islands.append((row, x_lo, x_hi, steps))

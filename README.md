@@ -9,7 +9,7 @@ a floorplan and a sizing file, checked against a hand-written schematic, and jud
 On a fresh machine, from the repository's root:
 
     make          # builds the library: layouts, schematics, LEF, extracted netlists, Liberty, Verilog
-    make test     # builds it, runs the tests and `signoff run signoff/hirail.toml`
+    make test     # builds it, runs the tests, the pin-access trial and `signoff run signoff/hirail.toml`
 
 Both commands install the Python packages they need (`requirements.txt`) on first use. All outputs go
 under `build/`. The characterisation runs one ngspice process per core; set `HIRAIL_JOBS` to use fewer.
@@ -21,6 +21,7 @@ under `build/`. The characterisation runs one ngspice process per core; set `HIR
 | Python 3.11 with `klayout` (pip), NumPy, SciPy, pytest | generators, views and tests |
 | `signoff` | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction, LEF, abutment, originality, and later logic, Liberty and benches |
 | Magic, netgen, ngspice 45, KLayout | run by `signoff` |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (sky130hd platform) | the pin-access trial, `make access` |
 | the sky130A PDK under `$PDK_ROOT` | rules, device models and the hd cells |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
@@ -35,7 +36,7 @@ not built yet.
 | drxor2n_1 | Y = A xor B, inputs precharge to 1, outputs to 0 | 12 sites | drawn and characterised |
 | drbufp_1 | Y = A, inputs precharge to 0, outputs to 1 | 4 sites | drawn and characterised |
 | drbufn_1 | Y = A, inputs precharge to 1, outputs to 0 | 4 sites | drawn and characterised |
-| drsdfp_1 | scan register pair: Q = D, or SI when SE, at CLK rise; Q = Q_N = 0 after a flush | 58 sites | drawn and characterised |
+| drsdfp_1 | scan register pair: Q = D, or SI when SE, at CLK rise; Q = Q_N = 0 after a flush or a scanned flush | 59 sites | drawn and characterised |
 
 Each has an energy-balance bench (balance_CELL). What signoff passes for each cell, and everything
 still open (the rest of the planned library, the sizing loop, the proof block and any figure not met),
