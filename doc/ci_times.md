@@ -34,9 +34,10 @@ register's jobs start first, so the gates' spans are short.
 | drsdfp_1 | tt | 10 | 1,096 | 322 s |
 | drsdfp_1 | ss | 10 | 1,277 | 663 s |
 
-drsdfp_1 ran about as many transients as the old layout (1,114 at tt and 1,268 at ss) but its spans
-grew from 268 s and 511 s, because the new cell has 68 devices and longer met1 lines in its extracted
-netlist. Its setup and hold jobs dominate, so review:constraint_budget stays on signoff/pending.
+drsdfp_1 ran about as many transients as the old layout (1,114 at tt and 1,268 at ss), but its spans
+grew from 268 s and 511 s. The new cell has 68 devices against 64; the time per transient was not
+broken down further. Its setup and hold jobs dominate, so review:constraint_budget stays on
+signoff/pending.
 
 Within `signoff run` the slowest checks were arcs (178 s), spec (118 s), logic (57 s) and faults (48 s).
 Every other check took 31 s or less.
