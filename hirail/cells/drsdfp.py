@@ -99,6 +99,11 @@ def track_near(x: int, centre: int, side: int) -> int:
     return (below + (t.SITE if side > 0 and below != cell else 0)) - centre
 
 
+def on_track(x: int, centre: int) -> bool:
+    """Whether a 0.17 um li1 pin centred on local x covers an li1 track."""
+    return min(x - track_near(x, centre, -1), track_near(x, centre, 1) - x) <= HALF
+
+
 def front(core: Core, w: dict, side: str, centre: int) -> dict:
     """Scan enable inverter, mux, scan inverter and clock inverters; returns the x of what the master
     joins to."""
@@ -107,7 +112,7 @@ def front(core: Core, w: dict, side: str, centre: int) -> dict:
     band = t.PAD_Y
 
     # scan enable inverter; the centre contact and the SE bridge belong to both flip-flops
-    se_g, seb_v = 215, 555
+    se_g, seb_v = 215, 430
     core.gate(se_g, "SE")
     core.contact(seb_v, seb, seb, vertical=seb)
     core.via(seb, seb_v, SEB_LINE)
@@ -115,8 +120,9 @@ def front(core: Core, w: dict, side: str, centre: int) -> dict:
     # scan mux: the first select column takes seb below and SE above. In the scan leg the select device
     # sits next to mx and the sib device at the rail, so that with SE low the stack's inner node follows
     # sib alone and not D (1.2% of balance when the two were the other way round).
-    s1, g1 = 1075, 1290
-    g2 = g1 + 480
+    s1 = seb_v + 520
+    g1 = s1 + 215
+    g2 = g1 + 420
     mx_v = g2 + 340
     g3 = mx_v + 340
     g4 = g3 + 420
@@ -126,11 +132,14 @@ def front(core: Core, w: dict, side: str, centre: int) -> dict:
     core.contact(s2, "VGND", "VPWR")
     core.gate(g1, seb, "n", high=LOW + 75)
     core.gate(g1, "SE", "p", low=TOP - 75)
-    core.pad(g1, seb, LOW, tall=False)
-    core.li(seb, seb_v - HALF, LOW - HALF, g1, LOW + HALF)
+    core.pad(g1 - 60, seb, LOW, tall=False)
+    core.li(seb, seb_v - HALF, LOW - HALF, g1 - 60, LOW + HALF)
     core.poly("SE", se_g - 75, TOP - 75, g1 + 75, TOP + 75)
     core.gate(g2, d)
     core.pad(g2, d, band)
+    if not on_track(g2, centre):
+        # the tab keeps li.3 above the seb pad's li1
+        core.li(d, track_near(g2, centre, -1) - HALF, band - 5, g2, band + 165, pin=True)
     core.gate(g3, "SE", "n", high=LOW + 165)
     core.gate(g3, seb, "p", low=TOP - 165)
     core.pad(g3, "SE", LOW, pin=False)
@@ -160,14 +169,16 @@ def front(core: Core, w: dict, side: str, centre: int) -> dict:
     core.contact(sib_v, sib, sib, vertical=sib)
     core.gate(si_g, si)
     core.pad(si_g, si, band)
-    core.li(si, si_g, band - HALF, track_near(si_g, centre, 1) + HALF, band + HALF, pin=True)
+    if not on_track(si_g, centre):
+        core.li(si, si_g, band - HALF, track_near(si_g, centre, 1) + HALF, band + HALF, pin=True)
     core.li(sib, s2, band - HALF, sib_v, band + HALF)
     core.contact(s3, "VGND", "VPWR")
     core.contact(ckb_v, ckb, ckb, vertical=ckb)
     core.gate(clk_g, "CLK")
     core.pad(clk_g, "CLK", band + 160)
     core.li("CLK", clk_g - HALF, band + 160 - HALF, clk_g + HALF, M2210 + HALF, pin=True)
-    core.li("CLK", track_near(clk_g, centre, -1) - HALF, 1525, clk_g, 1695, pin=True)
+    if not on_track(clk_g, centre):
+        core.li("CLK", track_near(clk_g, centre, -1) - HALF, 1525, clk_g, 1695, pin=True)
     core.via("CLK", clk_g, M2210)
     core.via(ckb, ckb_v, M1530)
 
@@ -185,7 +196,7 @@ def front(core: Core, w: dict, side: str, centre: int) -> dict:
     core.via(ckb, ckb_g, M1530)
     core.li(ck, ck_v - 205, M1190 - HALF, ck_v, M1190 + HALF)
     core.via(ck, ck_v - 120, M1190)
-    return {"clk": clk_g, "ck": ck_v, "ckb": ckb_v, "mx": mx_v, "se": g3, "start": start}
+    return {"clk": clk_g, "ck": ck_v, "ckb": ckb_v, "mx": mx_v, "se": g3, "start": start, "centre": centre}
 
 
 def latches(core: Core, w: dict, side: str, at: dict):
@@ -193,12 +204,16 @@ def latches(core: Core, w: dict, side: str, at: dict):
     q = "Q_N" if side == "a" else "Q"
     ckb, ck, mx, m1, m2, s1, s2 = (f"{name}_{side}" for name in ("ckb", "ck", "mx", "m1", "m2", "s1", "s2"))
     band = t.PAD_Y
-    o = at["start"] - 5440
 
     # master: the ckb and ck columns each join a pass device and a feedback device
-    vs4 = 5440 + o
-    gp, mx_n, xg, m1_v, yg, mx_p = (x + o for x in (5790, 5960, 6300, 6640, 6980, 7320))
-    m2p, gn, vs5, h, vs6, m2n = (x + o for x in (7840, 7700, 7965, 8180, 8395, 8520))
+    vs4 = at["start"]
+    gp = vs4 + 340
+    xg = gp + 420
+    mx_n, m1_v = xg - 215, xg + 340
+    yg = m1_v + 340
+    mx_p = yg + 215
+    m2p = mx_p + 520
+    gn, vs5, h, vs6, m2n = m2p - 140, m2p + 125, m2p + 340, m2p + 555, m2p + 680
     core.contact(vs4, None, "VPWR")
     core.contact(mx_n, mx, None)
     core.contact(m1_v, m1, m1, vertical=m1)
@@ -206,7 +221,7 @@ def latches(core: Core, w: dict, side: str, at: dict):
     core.contact(vs5, "VGND", None)
     core.contact(m2p, None, m2)
     core.contact(m2n, m2, None)
-    core.gate(gp, m2, "p", low=band - 165)
+    core.gate(gp, m2, "p", low=LOW - 165)
     core.gate(xg, ckb)
     core.gate(yg, ck)
     core.gate(gn, m2, "n", high=band + 165)
@@ -215,8 +230,9 @@ def latches(core: Core, w: dict, side: str, at: dict):
     core.drop(mx, mx_p, M1870)
     core.line(mx, at["mx"] - 120, mx_n, M510)
     core.line(mx, at["mx"] - 120, mx_p, M1870)
-    core.pad(gp, m2, band)
-    core.riser(m2, gp, band, M2210)
+    # m2's lone pfet gate takes its pad below the band, clear of the ckb pad above it
+    core.pad(gp, m2, LOW)
+    core.riser(m2, gp, LOW, M2210)
     core.via(m2, gp, M2210)
     core.pad(xg, ckb, TOP)
     core.via(ckb, xg, M1530)
@@ -235,8 +251,13 @@ def latches(core: Core, w: dict, side: str, at: dict):
     core.drop(m2, m2p, M2210, reach=1990)
 
     # slave, drawn as the master
-    gp2, yg2, s1_v, xg2, m2p2 = (x + o for x in (8860, 9280, 9680, 10020, 10360))
-    gn2, s2p, vs7, h2, vs8, s2n = (x + o for x in (10740, 10880, 11005, 11220, 11435, 11560))
+    gp2 = m2n + 340
+    yg2 = gp2 + 420
+    s1_v = yg2 + 380
+    xg2 = s1_v + 340
+    m2p2 = xg2 + 215
+    gn2, s2p = m2p2 + 380, m2p2 + 520
+    vs7, h2, vs8, s2n = s2p + 125, s2p + 340, s2p + 555, s2p + 680
     core.island("p", vs4, mx_p, [(vs4, w["wp_fb"]), (m1_v + 125, w["wp_pass"])])
     core.island("p", m2p, m2p2, [(m2p, w["wp_inv"]), (vs6 + 125, w["wp_fb"]), (s1_v + 125, w["wp_pass"])])
     core.island("n", mx_n, s2n, [(mx_n, w["wn_pass"]), (m1_v + 125, w["wn_fb"]), (vs5 + 125, w["wn_inv"]),
@@ -260,7 +281,8 @@ def latches(core: Core, w: dict, side: str, at: dict):
     core.pad(yg2, ck, LOW)
     core.riser(ck, yg2, LOW, M1190)
     core.via(ck, yg2, M1190)
-    core.pad(xg2, ckb, TOP)
+    # ckb's pad sits at its line's height, so that the m2 drain can come within a contact pitch
+    core.pad(xg2, ckb, M1530)
     core.via(ckb, xg2, M1530)
     core.drop(m2, m2p2, M2210)
     core.via(s1, s1_v, M850)
@@ -277,8 +299,10 @@ def latches(core: Core, w: dict, side: str, at: dict):
     core.line(ckb, at["ckb"], xg2, M1530)
 
     # output inverter
-    vs9, og = (x + o for x in (12080, 12295))
-    q_v = og + 400
+    vs9 = s2n + 520
+    og = vs9 + 215
+    # Q's vertical moves out until its li1 covers a track
+    q_v = max(og + 340, track_near(og + 340 - 75, at["centre"], 1) - 75)
     core.island("n", vs9, q_v, [(vs9, w["wn_out"])])
     core.island("p", vs9, q_v, [(vs9, w["wp_out"])])
     core.contact(vs9, "VGND", "VPWR", p_from=1605)
@@ -336,15 +360,17 @@ def mirrored(core: Core, sign: int, centre: int):
 
 def half_width(widths: dict) -> int:
     """Distance from the centre line to the cell edge: the outer pfet gate, its hvtp.4 space and leg."""
-    core = flop(Core(), widths, "b")
+    core = flop(Core(), widths, "b", r.LI_TRACK_X[0].nm)
     edge = max(core.outer_gate + 75 + 180 + t.HVTP_LEG_MIN, core.reach + 125 + 135)
     return edge
 
 
 def plan(widths: dict) -> Floorplan:
     check_sizing_grid("drsdfp_1", widths)
+    # An odd number of sites puts the centre line on an li1 track, where the SE pad covers it.
     half = half_width(widths)
     sites = -(-2 * half // t.SITE)
+    sites += 1 - sites % 2
     centre = sites * t.SITE // 2
     islands, gates, contacts, pads, wires, vias, verticals = [], [], [], [], [], [], {}
     reach = {}
@@ -358,11 +384,10 @@ def plan(widths: dict) -> Floorplan:
 
     # centre: the scan enable inverters' shared supply contact, their bridge and the SE pad. CLK and SE
     # run on met1 between the flip-flops, and each line is part of its pin, so the router can take either.
-    islands += [Island("n", centre - 555, centre + 555, [(centre - 555, nm(widths["wn_se"]))]),
-                Island("p", centre - 555, centre + 555, [(centre - 555, nm(widths["wp_se"]))])]
+    islands += [Island("n", centre - 430, centre + 430, [(centre - 430, nm(widths["wn_se"]))]),
+                Island("p", centre - 430, centre + 430, [(centre - 430, nm(widths["wp_se"]))])]
     contacts += [Contact("n", centre, "VGND"), Contact("p", centre, "VPWR")]
     pads.append(Pad(centre, "SE"))
-    wires.append(Wire(layers.LI, "SE", (centre - 250, t.PAD_Y - HALF, centre + 250, t.PAD_Y + HALF), pin=True))
     wires.append(Wire(layers.LI, "SE", (centre - HALF, M850 - HALF, centre + HALF, t.PAD_Y), pin=True))
     vias.append(Via("SE", centre, M850))
     wires.append(Wire(layers.MET1, "SE", (centre - reach["se"], M850 - 70, centre + reach["se"], M850 + 70), pin=True))
