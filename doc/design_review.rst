@@ -168,6 +168,6 @@ named in the last column, and its check lands with it.
        staggered, in the others, so a 58-site pair fits only an inner-row gap, and a 60% floorplan of the
        dual-rail half offers 7 such gaps for 12 pairs.
      - A 59-site limit on every row cell in the rule table, which the template enforces. drsdfp_1 was
-       redrawn with the scan inverters at 59 sites. The block's floorplan is sized from the tap gaps.
+       redrawn with the scan inverters at 57 sites. The block's floorplan is sized from the tap gaps.
      - tests/test_layout.py (60 sites refused, 59 drawn); the pin-access trial places drsdfp_1 in both
        row orientations. The block floorplan comes with the proof block.

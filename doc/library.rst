@@ -174,9 +174,10 @@ at the rail. With SE low the stack's inner node then follows sib and never D. Th
 the scan inverters had them the other way round, and the balance bench below read 1.24% at tt, because
 the inner node was charged from mx as D and sib together decided.
 
-The cell is 59 sites wide (27.14 um), the widest row cell that fits between the sky130hd flow's taps
-(RB4), against 21 for sky130_fd_sc_hd__sdfxtp_1, which is one flip-flop of 32 devices. At ss, with a
-0.0531 ns clock slew and 2.68 fF, clock to Q is 387 ps rising and 425 ps falling, interpolated in the ss
+The cell is 57 sites wide (26.22 um), two sites inside the 59 that fit between the sky130hd flow's taps
+in a block's inner rows (RB4), against 21 for sky130_fd_sc_hd__sdfxtp_1, which is one flip-flop of 32
+devices. Note that it does not fit a block's first and last rows, whose taps stand 13.8 um apart. At ss, with a
+0.0531 ns clock slew and 2.68 fF, clock to Q is 386 ps rising and 424 ps falling, interpolated in the ss
 Liberty of this landing, against 616 ps and 564 ps in the kit's Liberty for sdfxtp_1. At tt, with 3.44 fF,
 it is 255 ps and 280 ps.
 
@@ -189,16 +190,19 @@ output in li1 below the band and SE over a poly bar above it. The select column 
 seb from met1 lines at 0.85 um and 1.53 um, through a pad below the band and one above it, so the mux's
 devices must be 0.42 um at most. The clock inverters sit just before the master, so ck and ckb run on
 met1 only over the latches, and CLK runs between the two flip-flops on a met1 line at 2.21 um. The pass
-gates and the clocked feedback are laid so that the ck and ckb gates are full columns.
+gates and the clocked feedback are laid so that the ck and ckb gates are full columns. The generator
+rounds the cell up to an odd number of sites, which puts the centre line, and the SE pad on it, on an
+li1 track.
 
 Every pin leaves room for a via from met1. No met1 of the cell runs within 0.14 um of a landing on the
 D, D_N, SI and SI_N pads at the band's track (1.19 um), and Q and Q_N are full-height li1 verticals at
 the cell's ends. SE and CLK run on met1 between the flip-flops, and those lines are part of their pins,
 so the router can reach either pin on met1 as well as on its li1 pads. Each li1 pin shape covers an hd
-li1 track crossing, with a short li1 tab where the pad itself sits between tracks (SI, SI_N and CLK).
+li1 track crossing, with a short li1 tab where the pad itself sits between tracks (D, D_N and CLK).
 
 The old 58-site layout put met1 over its D, D_N and SE pads, and a trial place and route found no access
-point for them. `make access` places and routes block/access, four drsdfp_1 in one scan chain (one in
+point for them. The first redrawn layout, at 59 sites, kept the master and slave of the old one; the
+57-site one tightens their contact spacing where no pad rises past a contact. `make access` places and routes block/access, four drsdfp_1 in one scan chain (one in
 each row orientation, N, FS, FN and S) with the XORs and buffers driving their data rails, on the
 sky130hd flow through detailed routing, and hirail/access.py fails on any pin without an access point,
 any DRC violation left by the router, or a register that is not placed both in an N and an FS row. In
@@ -374,8 +378,8 @@ into the second pair's scan inputs, which counts as the cell's. So the drivers' 
 drivers only. The clock source's own charge is not counted, but the cell's clock buffers draw from the
 cell's supply and count in every cycle.
 
-In signoff's run of balance_drsdfp_1 on the extracted netlist of this landing, the spread was 0.199% at
-tt and 0.206% at ss (the cell alone gave the same), with 155 fC per cycle at tt and 139 fC at ss.
+In signoff's run of balance_drsdfp_1 on the extracted netlist of this landing, the spread was 0.201% at
+tt and 0.207% at ss (the cell alone gave the same), with 154 fC per cycle at tt and 138 fC at ss.
 Exactly one flip-flop changes in each capture, and the two flip-flops are mirror images with their own
 clock buffers, so the charge barely depends on the code.
 

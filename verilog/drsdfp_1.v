@@ -13,12 +13,12 @@ module drsdfp_1 (CLK, D, D_N, SE, SI, SI_N, Q, Q_N);
     assign Q = ~state_b;
     assign Q_N = ~state_a;
     specify
-        (posedge CLK => (Q -: D_N)) = (0.2553, 0.2804);
-        (posedge CLK => (Q_N -: D)) = (0.2553, 0.2804);
-        $setuphold(posedge CLK, D, 0.4095, -0.1845);
-        $setuphold(posedge CLK, D_N, 0.4095, -0.1832);
-        $setuphold(posedge CLK, SE, 0.3814, -0.1880);
-        $setuphold(posedge CLK, SI, 0.3912, -0.2515);
-        $setuphold(posedge CLK, SI_N, 0.3912, -0.2515);
+        (posedge CLK => (Q -: D_N)) = (0.2547, 0.2798);
+        (posedge CLK => (Q_N -: D)) = (0.2547, 0.2798);
+        $setuphold(posedge CLK, D, 0.4020, -0.1809);
+        $setuphold(posedge CLK, D_N, 0.4020, -0.1809);
+        $setuphold(posedge CLK, SE, 0.3731, -0.1857);
+        $setuphold(posedge CLK, SI, 0.3835, -0.2466);
+        $setuphold(posedge CLK, SI_N, 0.3835, -0.2466);
     endspecify
 endmodule

@@ -36,7 +36,7 @@ not built yet.
 | drxor2n_1 | Y = A xor B, inputs precharge to 1, outputs to 0 | 12 sites | drawn and characterised |
 | drbufp_1 | Y = A, inputs precharge to 0, outputs to 1 | 4 sites | drawn and characterised |
 | drbufn_1 | Y = A, inputs precharge to 1, outputs to 0 | 4 sites | drawn and characterised |
-| drsdfp_1 | scan register pair: Q = D, or SI when SE, at CLK rise; Q = Q_N = 0 after a flush or a scanned flush | 59 sites | drawn and characterised |
+| drsdfp_1 | scan register pair: Q = D, or SI when SE, at CLK rise; Q = Q_N = 0 after a flush or a scanned flush | 57 sites | drawn and characterised |
 
 Each has an energy-balance bench (balance_CELL). What signoff passes for each cell, and everything
 still open (the rest of the planned library, the sizing loop, the proof block and any figure not met),
