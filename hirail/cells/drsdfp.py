@@ -93,7 +93,8 @@ def step(left_gate: int, right_gate: int, left: float, right: float) -> int:
 
 def track_near(x: int, centre: int, side: int) -> int:
     """The li1 track next to local x on one side (1 outwards, -1 inwards); tracks stand at 0.23 um plus
-    whole sites from the cell's left edge."""
+    whole sites from the cell's left edge. The centre line sits on a track, so flip-flop a, the mirror
+    image, meets the same tracks."""
     cell = centre + x
     below = cell - (cell - r.LI_TRACK_X[0].nm) % t.SITE
     return (below + (t.SITE if side > 0 and below != cell else 0)) - centre
