@@ -60,14 +60,13 @@ def test_cell_width_off_the_site_grid_is_refused(sites):
 
 def test_a_row_cell_one_site_past_the_tap_gap_is_refused():
     assert template.MAX_SITES == 59
-    drawing = floorplan.draw(drsdfp.plan(register_widths()))
-    assert drawing.cell.bbox_per_layer(drawing.layout.layer(*layers.BOUNDARY)).width() <= 59 * template.SITE
-    assert template.frame(Drawing.new("frame"), 59) == 59 * template.SITE
-    with pytest.raises(LayoutError, match="60 sites is wider than the 59 sites"):
-        template.frame(Drawing.new("frame"), 60)
+    at_limit = drsdfp.plan(register_widths())
+    at_limit.sites = 59
+    drawing = floorplan.draw(at_limit)
+    assert drawing.cell.bbox_per_layer(drawing.layout.layer(*layers.BOUNDARY)).width() == 59 * template.SITE
     wide = drsdfp.plan(register_widths())
     wide.sites = 60
-    with pytest.raises(LayoutError, match="60 sites is wider"):
+    with pytest.raises(LayoutError, match="60 sites is wider than the 59 sites"):
         floorplan.draw(wide)
 
 
