@@ -176,10 +176,10 @@ the inner node was charged from mx as D and sib together decided.
 
 The cell is 57 sites wide (26.22 um), two sites inside the 59 that fit between the sky130hd flow's taps
 in a block's inner rows (RB4), against 21 for sky130_fd_sc_hd__sdfxtp_1, which is one flip-flop of 32
-devices. Note that it does not fit a block's first and last rows, whose taps stand 13.8 um apart. At ss, with a
-0.0531 ns clock slew and 2.68 fF, clock to Q is 386 ps rising and 424 ps falling, interpolated in the ss
-Liberty of this landing, against 616 ps and 564 ps in the kit's Liberty for sdfxtp_1. At tt, with 3.44 fF,
-it is 255 ps and 280 ps.
+devices. Note that it does not fit a block's first and last rows, whose taps stand 13.8 um apart. At ss,
+with a 0.0531 ns clock slew and 2.68 fF, clock to Q is 386 ps rising and 424 ps falling, interpolated in
+the committed ss Liberty (built at commit 1ebbb5f), against 616 ps and 564 ps in the kit's Liberty for
+sdfxtp_1. At tt, with 3.44 fF, it is 255 ps and 280 ps.
 
 Flip-flop b is drawn from the centre line to the right and a is its mirror image, so the two have the
 same wiring. From the centre outwards each flip-flop holds its scan enable inverter, the mux, the scan
@@ -206,7 +206,7 @@ point for them. The first redrawn layout, at 59 sites, kept the master and slave
 each row orientation, N, FS, FN and S) with the XORs and buffers driving their data rails, on the
 sky130hd flow through detailed routing, and hirail/access.py fails on any pin without an access point,
 any DRC violation left by the router, or a register that is not placed both in an N and an FS row. In
-this landing it passed, with every pin reached and no violations.
+CI's run at commit 1c44d44 it passed, with every pin reached and no violations.
 
 Views and characterisation
 --------------------------
@@ -378,10 +378,10 @@ into the second pair's scan inputs, which counts as the cell's. So the drivers' 
 drivers only. The clock source's own charge is not counted, but the cell's clock buffers draw from the
 cell's supply and count in every cycle.
 
-In signoff's run of balance_drsdfp_1 on the extracted netlist of this landing, the spread was 0.201% at
-tt and 0.207% at ss (the cell alone gave the same), with 154 fC per cycle at tt and 138 fC at ss.
-Exactly one flip-flop changes in each capture, and the two flip-flops are mirror images with their own
-clock buffers, so the charge barely depends on the code.
+In signoff's run of balance_drsdfp_1 on the extracted netlist of the 57-site layout (built at commit
+1ebbb5f), the spread was 0.201% at tt and 0.207% at ss (the cell alone gave the same), with 154 fC per
+cycle at tt and 138 fC at ss. Exactly one flip-flop changes in each capture, and the two flip-flops are
+mirror images with their own clock buffers, so the charge barely depends on the code.
 
 The scan stacks' order was set by the same bench. On the schematic netlist with the scan inverters and
 the sib device next to mx, the spread was 1.24% at tt and 1.37% at ss, because the evaluation half drew
