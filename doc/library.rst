@@ -202,11 +202,12 @@ li1 track crossing, with a short li1 tab where the pad itself sits between track
 
 The old 58-site layout put met1 over its D, D_N and SE pads, and a trial place and route found no access
 point for them. The first redrawn layout, at 59 sites, kept the master and slave of the old one; the
-57-site one tightens their contact spacing where no pad rises past a contact. `make access` places and routes block/access, four drsdfp_1 in one scan chain (one in
-each row orientation, N, FS, FN and S) with the XORs and buffers driving their data rails, on the
-sky130hd flow through detailed routing, and hirail/access.py fails on any pin without an access point,
-any DRC violation left by the router, or a register that is not placed both in an N and an FS row. In
-CI's run at commit 1c44d44 it passed, with every pin reached and no violations.
+57-site one tightens their contact spacing where no pad rises past a contact. `make access` places and
+routes block/access, four drsdfp_1 in one scan chain (one in each row orientation, N, FS, FN and S) with
+the XORs and buffers driving their data rails, on the sky130hd flow through detailed routing, and
+hirail/access.py fails on any pin without an access point, any DRC violation left by the router, or a
+register that is not placed both in an N and an FS row. In CI's run at commit 1c44d44 it passed, with
+every pin reached and no violations.
 
 Views and characterisation
 --------------------------
