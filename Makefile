@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hirail.toml
 SOURCES := $(shell find hirail cells -type f -not -name '*.pyc') requirements.txt
 
-.PHONY: all deps cells lef extract lib verilog benches access signoff test clean
+.PHONY: all deps cells lef extract lib verilog benches block signoff test clean
 
 all: build/.verilog build/.lef build/.benches
 
@@ -40,22 +40,23 @@ build/.benches: build/.deps $(SOURCES)
 	$(PYTHON) -m hirail.build benches
 	touch $@
 
-# pin-access trial: ORFS on sky130hd through detailed routing, then hirail.access
-ACCESS_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/access/config.mk \
-	WORK_HOME=$(CURDIR)/build/access
-ACCESS_LOGS := build/access/logs/sky130hd/access/base
-ACCESS_RESULTS := build/access/results/sky130hd/access/base
+# proof block: ORFS on sky130hd through the final GDS, then pin access and polarity
+BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	WORK_HOME=$(CURDIR)/build/block
+BLOCK_LOGS := build/block/logs/sky130hd/drfl_pipe4/base
+BLOCK_RESULTS := build/block/results/sky130hd/drfl_pipe4/base
 
-build/.access: build/.cells $(wildcard block/access/*) $(wildcard lef/*.lef) lib/hirail__tt_025C_1v80.lib hirail/access.py
-	@test -f "$(FLOW_HOME)/Makefile" || { echo "access: no ORFS Makefile in FLOW_HOME ($(FLOW_HOME))"; exit 1; }
-	rm -rf build/access
-	mkdir -p build/access
+build/.block: build/.cells $(wildcard block/*) $(wildcard lef/*.lef) lib/hirail__tt_025C_1v80.lib \
+		hirail/access.py hirail/polarity.py cells/polarity.toml
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: no ORFS Makefile in FLOW_HOME ($(FLOW_HOME))"; exit 1; }
+	rm -rf build/block
+	mkdir -p build/block
 	status=0; \
-	$(ACCESS_FLOW) 5_2_route > build/access/flow.txt 2>&1 && \
-	$(ACCESS_FLOW) 5_2_route.odb.def >> build/access/flow.txt 2>&1 || status=$$?; \
-	$(PYTHON) -m hirail.access --grt $(ACCESS_LOGS)/5_1_grt.log --route $(ACCESS_LOGS)/5_2_route.log \
-		--def $(ACCESS_RESULTS)/5_2_route.odb.def || status=1; \
-	if [ $$status -ne 0 ]; then echo "access: the flow's output is in build/access/flow.txt"; fi; \
+	$(BLOCK_FLOW) finish > build/block/flow.txt 2>&1 || status=$$?; \
+	$(PYTHON) -m hirail.access --grt $(BLOCK_LOGS)/5_1_grt.log --route $(BLOCK_LOGS)/5_2_route.log \
+		--def $(BLOCK_RESULTS)/6_final.def || status=1; \
+	$(PYTHON) -m hirail.polarity $(BLOCK_RESULTS)/6_final.v || status=1; \
+	if [ $$status -ne 0 ]; then echo "block: the flow's output is in build/block/flow.txt"; fi; \
 	exit $$status
 	touch $@
 
@@ -65,12 +66,12 @@ extract: build/.extract
 lib: build/.lib
 verilog: build/.verilog
 benches: build/.benches
-access: build/.access
+block: build/.block
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-test: all build/.access
+test: all build/.block
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 	$(PYTHON) -m hirail.balance --report build/signoff/hirail/report.json

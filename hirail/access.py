@@ -1,4 +1,4 @@
-"""Pin access and register orientation in the routed access trial (block/access)."""
+"""Pin access and register orientation in a routed block."""
 
 import argparse
 import re
