@@ -4,60 +4,9 @@
 # mirroring pass leave it there. The rows are counted from the bottom, and the first and
 # last rows, whose taps are too close for a pair, are never used.
 
-proc tap_gaps {block row width} {
-  set box [$row getBBox]
-  set taps {}
-  foreach inst [$block getInsts] {
-    if {[[$inst getMaster] getName] ne $::env(TAP_CELL_NAME)} {
-      continue
-    }
-    set cell [$inst getBBox]
-    if {[$cell yMin] != [$box yMin]} {
-      continue
-    }
-    lappend taps [list [$cell xMin] [$cell xMax]]
-  }
+source [file join [file dirname [info script]] gaps.tcl]
 
-  set gaps {}
-  set x [$box xMin]
-  foreach tap [lsort -integer -index 0 $taps] {
-    lassign $tap left right
-    if {$left - $x >= $width} {
-      lappend gaps [list $x $left]
-    }
-    set x $right
-  }
-  if {[$box xMax] - $x >= $width} {
-    lappend gaps [list $x [$box xMax]]
-  }
-  return $gaps
-}
-
-proc place_pair {name row_index gap_index orient} {
-  set block [ord::get_db_block]
-  set inst [$block findInst $name]
-  if {$inst eq "NULL"} {
-    error "place: no instance $name"
-  }
-  set rows [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]]
-  if {$row_index < 1 || $row_index > [llength $rows] - 2} {
-    error "place: row $row_index is not an inner row"
-  }
-  set row [lindex $rows $row_index]
-  set width [[$inst getMaster] getWidth]
-  set gaps [tap_gaps $block $row $width]
-  if {$gap_index >= [llength $gaps]} {
-    error "place: row $row_index has [llength $gaps] gaps for a $name, and $name needs gap $gap_index"
-  }
-
-  lassign [lindex $gaps $gap_index] left right
-  set site [[$row getSite] getWidth]
-  set x [expr {$left + (($right - $left - $width) / $site / 2) * $site}]
-  $inst setOrient $orient
-  $inst setLocation $x [[$row getBBox] yMin]
-  $inst setPlacementStatus LOCKED
-  puts "place: $name in row $row_index gap $gap_index at ($x [[$row getBBox] yMin]) $orient"
-}
+count_gaps drsdfp_1 [llength [get_cells -filter "ref_name == drsdfp_1" *]]
 
 # Rows 1, 3, 5 and 7 are flipped (FS), so a pair there is MX or R180.
 # data pairs

@@ -5,8 +5,8 @@ Every finding below was shown with a failing case in a simulation or a worked ex
 changed. Findings DR1 to DR9 come from the review of the architecture before any design work. R1 and R2
 are reviews of changes we proposed while laying out the first cells. S1 and S2 are cases from a second
 reading of the plan, each run in a short schematic simulation. C1 to C3 come from the review of the
-register characteriser, which changed how DR4's searches run. RB1 and RB4 come from the review of the
-block, pipeline, balance and loop plans and changed the register pair. A part that is not built yet is
+register characteriser, which changed how DR4's searches run. RB1, RB2 and RB4 come from the review of
+the block, pipeline, balance and loop plans. A part that is not built yet is
 named in the last column, and its check lands with it.
 
 .. list-table::
@@ -38,8 +38,8 @@ named in the last column, and its check lands with it.
      - high
      - A single-rail SI driven by the previous pair's Q loads one rail only and toggles with the data.
      - Dual-rail scan input SI and SI_N, chained from Q and Q_N.
-     - balance_drsdfp_1 with the chain's load (signoff spec). The polarity checker comes with the proof
-       block.
+     - balance_drsdfp_1 with the chain's load (signoff spec). hirail/polarity.py on the routed
+       drfl_pipe4 in `make block`, with SI and SI_N labelled as rails that flush to 0.
    * - DR4
      - high
      - Plain bisection for constraint tables costs about 7,000 transients a corner.
@@ -162,6 +162,15 @@ named in the last column, and its check lands with it.
      - signoff logic on drsdfp_1 at tt and ss (the legal key allows SI = SI_N = 0 with SE high);
        tests/test_sequential.py for the model; balance_drsdfp_1 with SI and SI_N from a previous pair.
        The pipeline bench's scan leg comes with the proof block.
+   * - RB2
+     - medium
+     - signoff refuses a command bench that names no cell or never reads its netlist. The polarity
+       checker, the surrogate test and the worst-arc test read none, so as benches they would error in
+       the clean run, and no fault on them could be caught.
+     - Each is a [[fault]] of signoff's command kind (patch, command, and the text printed on failure),
+       and `make test` runs it on the clean tree.
+     - signoff faults: p_to_p_edge (tests/faults/drfl_pipe4_p_to_p.patch, which feeds a P buffer from a P
+       XOR) fails hirail.polarity with "P to P". The surrogate and worst-arc faults come with the loop.
    * - RB4
      - medium
      - The sky130hd flow places taps 14 um apart in a block's first and last rows and 28 um apart,
@@ -169,5 +178,6 @@ named in the last column, and its check lands with it.
        dual-rail half offers 7 such gaps for 12 pairs.
      - A 59-site limit on every row cell in the rule table, which the template enforces. drsdfp_1 was
        redrawn with the scan inverters at 57 sites. The block's floorplan is sized from the tap gaps.
-     - tests/test_layout.py (60 sites refused, 59 drawn); the pin-access trial places drsdfp_1 in both
-       row orientations. The block floorplan comes with the proof block.
+     - tests/test_layout.py (60 sites refused, 59 drawn). drfl_pipe4's floorplan (151 sites by 11 rows)
+       has 18 inner-row gaps for its 12 pairs, and block/place.tcl stops the flow if the gaps are fewer
+       than the pairs. signoff routed on the block.

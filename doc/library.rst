@@ -202,12 +202,9 @@ li1 track crossing, with a short li1 tab where the pad itself sits between track
 
 The old 58-site layout put met1 over its D, D_N and SE pads, and a trial place and route found no access
 point for them. The first redrawn layout, at 59 sites, kept the master and slave of the old one; the
-57-site one tightens their contact spacing where no pad rises past a contact. `make access` places and
-routes block/access, four drsdfp_1 in one scan chain (one in each row orientation, N, FS, FN and S) with
-the XORs and buffers driving their data rails, on the sky130hd flow through detailed routing, and
-hirail/access.py fails on any pin without an access point, any DRC violation left by the router, or a
-register that is not placed both in an N and an FS row. In CI's run at commit 1c44d44 it passed, with
-every pin reached and no violations.
+57-site one tightens their contact spacing where no pad rises past a contact. The proof block below
+places drsdfp_1 in all four orientations, and `make block` fails on any pin that the router cannot
+reach.
 
 Views and characterisation
 --------------------------
@@ -403,3 +400,116 @@ benches already; both apply to cells not built yet.
 * Every balance bench prints the larger of two spreads: the cell's own VPWR charge, and the cell's charge
   plus its input drivers', divided by the cell's own mean. The sizing loop constrains the same figure.
   This catches inputs whose rails carry unequal gate capacitance, as a NAND2 beside a NOR2 can.
+
+Proof block
+-----------
+
+drfl_pipe4 shows that the cells work together in a routed row block. It is a 4-bit stage between
+drsdfp_1 register pairs, built from the central set and placed and routed by the sky130hd flow of
+OpenROAD-flow-scripts with our LEF, tt Liberty and GDS added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - cells
+     - function
+   * - input pairs
+     - rd0 to rd3 (data), rk0 to rk3 (operand)
+     - capture d and k every cycle; the operand pairs stand in for the key until dredfp_1 exists
+   * - P
+     - xp0 to xp3, drxor2p_1
+     - x[i] = d[i] xor k[i]
+   * - N
+     - xn0 to xn2, drxor2n_1; bn3, drbufn_1
+     - y[i] = x[i] xor x[i+1], and y[3] = x[3]
+   * - P
+     - bp0 to bp3, drbufp_1
+     - z[i] = y[i]
+   * - output pairs
+     - ro0 to ro3
+     - q[i] = z[i] one cycle later
+
+Every path between pairs is P, N, P, and every output bit depends on data and operand. The twelve pairs
+form one scan chain, Q and Q_N of each pair straight into SI and SI_N of the next, from the ports si and
+si_n through the data, operand and output pairs. The chain ends at q[3] and q_n[3], which double as the
+scan output. The SDC clocks clk at 2.0 ns with 0.05 ns of uncertainty and puts 0.4 ns of delay on every
+other port.
+
+Floorplan
+~~~~~~~~~
+
+The platform's tapcell places taps 27.6 um apart in every inner row, staggered by 13.8 um from row to
+row, and 13.8 um apart in the first and last rows. The core is 151 sites wide, which leaves two 59-site
+gaps between taps in every inner row, and 11 rows high, the least that the platform's met5 power straps
+accept. Its 18 inner-row gaps take the 12 pairs. block/place.tcl runs before global placement. It
+counts the gaps that can take a drsdfp_1 and stops the flow if there are fewer than the pairs, then
+centres each pair in its gap and fixes it there. The data pairs go in rows 1 and 2, the operand pairs in
+rows 3 and 4 and the output pairs in rows 7 and 8, counted from the bottom. The two pairs of a row sit in
+its two orientations, so the router meets drsdfp_1 in N, FS, FN and S. The flow places the gates in the
+rest of the core.
+
+Keeping the rails
+~~~~~~~~~~~~~~~~~
+
+Every instance of our cells and every net but clk and se is dont_touch from the start of the floorplan
+step (block/dont_touch.tcl), and the flow runs with SKIP_PIN_SWAP and SKIP_GATE_CLONING. The flow may
+then neither buffer one rail of a pair nor swap the inputs of a DR gate. Two steps need our instances
+released. Global connection skips a dont_touch instance (ODB-0383), which would leave its supply pins
+unconnected in the database, and CTS cannot move a dont_touch register's CLK pin onto the clock tree
+(ODB-0370). The PDN and CTS steps therefore release our instances before they run (block/release.tcl)
+and hold them again after (block/hold.tcl). The nets stay dont_touch throughout. CTS runs without its
+timing repair (SKIP_CTS_REPAIR_TIMING), which could only act on clk and se here. In the routed netlist
+the only kit cells besides taps and fill are the clock tree's clkbuf_8 cells, and the polarity checker
+finds no kit cell on a rail.
+
+Checks
+~~~~~~
+
+`make block` runs the flow through the final GDS, then hirail/access.py on the routing logs and the final
+DEF, and hirail/polarity.py on the routed netlist. signoff's routed check runs DRC (KLayout and Magic)
+and LVS on the block's GDS against its database.
+
+The polarity checker reads cells/polarity.toml, which labels each pin by the net it must sit on: P for a
+net that flushes to 1, N for one that flushes to 0, and none for CLK, SE and the supplies. A P gate's
+inputs are N and its outputs P, and an N gate's are the reverse. A pair's Q and Q_N are N, its D and D_N
+are P and its SI and SI_N are N. Every net's driver and loads must carry the same label. A P gate's
+output on a P gate's input is reported as P to P, and so on. A rail pair on an input of our cells, or on
+the output ports, must come from the two outputs of one instance (in either order, since crossing the
+rails is an inversion) or from two block ports named NAME and NAME_n. The checker also reports a kit
+cell on any rail, an unconnected rail pin, and a rail with no driver or two. It fails on an unknown
+cell, a pin missing from the table, and a netlist that it cannot read in full.
+
+The planted fault p_to_p_edge feeds bp3 from x3 and x3_n, which leaves the N stage out of bit 3. signoff
+applies it to a copy and runs the checker on the patched block/drfl_pipe4.v, which must fail with the
+P to P edge.
+
+Results
+~~~~~~~
+
+Run: `make test` at commit 082e9cb with the gap count in place.tcl, which changes no placement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - core
+     - 69.46 um by 29.92 um (151 sites by 11 rows), die 80.04 um by 40.80 um
+   * - instances
+     - 219: 12 drsdfp_1, 7 XORs, 5 buffers, 3 clkbuf_8, 32 taps and 160 fill cells
+   * - detailed routing
+     - 0 violations, every pin with an access point; a last pair of met1 spacing violations took the
+       router's stubborn-tile pass about 3 minutes
+   * - signoff routed
+     - LVS 994 devices match; DRC clean in KLayout and Magic
+   * - polarity
+     - 66 DR nets, 68 edges and 47 rail pairs checked, no violation
+   * - tt, flow's final report
+     - worst setup slack 0.79 ns (rd3 to ro2, 1.07 ns arrival), hold slack 0.18 ns, minimum period 1.21 ns
+   * - ss, block/sta_ss.tcl
+     - worst setup slack 0.121 ns (rd3 to ro2, 1.688 ns arrival, 0.61 ns setup), hold slack 0.050 ns
+
+At ss the pair's setup time (0.61 ns) and clock to output (0.61 ns) take most of the 2.0 ns period.
+block/sta_ss.tcl reads the routed netlist and the flow's SPEF with the kit's and our ss Liberty, and is
+run by hand: the flow's own reports are at tt, the only corner of the platform.

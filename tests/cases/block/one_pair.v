@@ -1,0 +1,3 @@
+module one_pair ();
+    drsdfp_1 r0 ();
+endmodule

@@ -9,7 +9,7 @@ a floorplan and a sizing file, checked against a hand-written schematic, and jud
 On a fresh machine, from the repository's root:
 
     make          # builds the library: layouts, schematics, LEF, extracted netlists, Liberty, Verilog
-    make test     # builds it, runs the tests, the pin-access trial and `signoff run signoff/hirail.toml`
+    make test     # builds it, routes the proof block, runs the tests and `signoff run signoff/hirail.toml`
 
 Both commands install the Python packages they need (`requirements.txt`) on first use. All outputs go
 under `build/`. The characterisation runs one ngspice process per core; set `HIRAIL_JOBS` to use fewer.
@@ -21,7 +21,7 @@ under `build/`. The characterisation runs one ngspice process per core; set `HIR
 | Python 3.11 with `klayout` (pip), NumPy, SciPy, pytest | generators, views and tests |
 | `signoff` | the project's sign-off: DRC (KLayout and Magic), LVS (Magic and netgen), extraction, LEF, abutment, originality, and later logic, Liberty and benches |
 | Magic, netgen, ngspice 45, KLayout | run by `signoff` |
-| OpenROAD-flow-scripts in `$FLOW_HOME` (sky130hd platform) | the pin-access trial, `make access` |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (sky130hd platform) | the proof block, `make block` |
 | the sky130A PDK under `$PDK_ROOT` | rules, device models and the hd cells |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
@@ -39,30 +39,29 @@ not built yet.
 | drsdfp_1 | scan register pair: Q = D, or SI when SE, at CLK rise; Q = Q_N = 0 after a flush or a scanned flush | 57 sites | drawn and characterised |
 
 Each has an energy-balance bench (balance_CELL). What signoff passes for each cell, and everything
-still open (the rest of the planned library, the sizing loop, the proof block and any figure not met),
+still open (the rest of the planned library, the sizing loop, the pipeline bench and any figure not met),
 is on `signoff/pending` and in the library guide, doc/library.rst.
 
-## Pin-access trial
+## Proof block
 
-`make access` places and routes a small block of our row cells with OpenROAD-flow-scripts (`$FLOW_HOME`)
-on the sky130hd platform and checks that the router could reach every pin. The block, block/access,
-holds four drsdfp_1 in one scan chain, with their D rails driven by drxor2p_1, drxor2n_1, drbufp_1 and
-drbufn_1. Every input and output is on a net with another pin, and our instances and nets are
-dont_touch, so the flow routes the netlist as written. The four registers are fixed one in each
-orientation a row can hold (N, FS, FN and S), and the rest is placed by the flow. It runs on 2 threads
-with a fixed seed up to detailed routing, in about a minute and a half. All of its output goes to
-build/access, and what it prints to build/access/flow.txt.
+`make block` places and routes drfl_pipe4 (block/) with OpenROAD-flow-scripts from `$FLOW_HOME` on the
+sky130hd platform, with our LEF, tt Liberty and GDS added. The block is a 4-bit stage between register
+pairs: x = d xor k in drxor2p_1, then x[i] xor x[i+1] in drxor2n_1 (drbufn_1 for bit 3), then drbufp_1
+into the output pairs. Its twelve drsdfp_1 form one scan chain from si, si_n to q[3], q_n[3]. The flow
+runs on 2 threads with a fixed seed, writes only under build/block, and sends what it prints to
+build/block/flow.txt. `make test` depends on it, so CI routes the block from source on every landing.
 
-`python3 -m hirail.access` then reads the global and detailed routing logs and the routed DEF. It fails
-when
+After the flow, two of our checks read its output, and `make block` fails if either fails:
 
-* the router reports a pin without an access point, in either log
-* the detailed router ends with a DRC violation
-* no drsdfp_1 is placed in N, or none in FS
-* a log or the DEF is missing or empty, or holds a line that it cannot parse
+* `python3 -m hirail.access` reads the routing logs and the final DEF. It fails when the router reports a
+  pin without an access point, when detailed routing ends with a DRC violation, or when no drsdfp_1
+  sits in an N row or none in an FS row.
+* `python3 -m hirail.polarity` reads the routed netlist and cells/polarity.toml. It fails on a net whose
+  driver and loads disagree in flush polarity (a P gate into a P gate, for example), on a rail pair that
+  does not come from one driver's two outputs, on a kit cell on a rail, and on an unknown cell or pin.
 
-The router names only the first pin without an access point in each instance, so a failing run can
-hide more pins behind the one it names. DRC and LVS of a routed block are `signoff`'s, not this trial's.
+Both fail on a missing, empty or garbled input. DRC and LVS of the routed block are signoff's routed
+check.
 
 ## Layout
 
@@ -70,8 +69,9 @@ hide more pins behind the one it names. DRC and LVS of a routed block are `signo
 |---|---|
 | hirail/ | rule table, PCells, row template, floorplan drawer, cell generators, characteriser, view writers, build steps |
 | cells/CELL/ | the hand-written CDL schematic (widths as named parameters) and sizing.toml |
+| cells/polarity.toml | the flush polarity of every pin, read by the polarity checker |
 | signoff/ | hirail.toml, the locked hirail.limits.toml and pending |
 | lef/, lib/, verilog/ | committed views, equal to the ones the build writes |
 | doc/ | library guide, design review, CI times |
-| block/access/ | the pin-access trial: netlist, constraints, ORFS configuration and placement script |
+| block/ | drfl_pipe4: netlist, constraints, ORFS configuration, pair placement and dont_touch scripts |
 | tests/ | pytest tests; tests/cases/ holds our own inputs, tests/faults/ the planted-bug patches |
