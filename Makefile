@@ -40,14 +40,14 @@ build/.benches: build/.deps $(SOURCES)
 	$(PYTHON) -m hirail.build benches
 	touch $@
 
-# proof block: ORFS on sky130hd through the final GDS, then pin access and polarity
+# proof block: ORFS on sky130hd through the final GDS, then pin access, polarity and the routed rail pairs
 BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	WORK_HOME=$(CURDIR)/build/block
 BLOCK_LOGS := build/block/logs/sky130hd/drfl_pipe4/base
 BLOCK_RESULTS := build/block/results/sky130hd/drfl_pipe4/base
 
 build/.block: build/.cells $(wildcard block/*) $(wildcard lef/*.lef) lib/hirail__tt_025C_1v80.lib \
-		hirail/access.py hirail/polarity.py cells/polarity.toml
+		hirail/access.py hirail/polarity.py hirail/spef.py cells/polarity.toml
 	@test -f "$(FLOW_HOME)/Makefile" || { echo "block: no ORFS Makefile in FLOW_HOME ($(FLOW_HOME))"; exit 1; }
 	rm -rf build/block
 	mkdir -p build/block
@@ -56,6 +56,8 @@ build/.block: build/.cells $(wildcard block/*) $(wildcard lef/*.lef) lib/hirail_
 	$(PYTHON) -m hirail.access --grt $(BLOCK_LOGS)/5_1_grt.log --route $(BLOCK_LOGS)/5_2_route.log \
 		--def $(BLOCK_RESULTS)/6_final.def || status=1; \
 	$(PYTHON) -m hirail.polarity $(BLOCK_RESULTS)/6_final.v || status=1; \
+	$(PYTHON) -m hirail.spef $(BLOCK_RESULTS)/6_final.v $(BLOCK_RESULTS)/6_final.spef > build/block/rail_pairs.txt \
+		&& cat build/block/rail_pairs.txt || status=1; \
 	if [ $$status -ne 0 ]; then echo "block: the flow's output is in build/block/flow.txt"; fi; \
 	exit $$status
 	touch $@

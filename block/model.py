@@ -117,6 +117,7 @@ class Pipe4:
         d, d_n = check_word("d", d), check_word("d_n", d_n)
         k, k_n = check_word("k", k), check_word("k_n", k_n)
         se, si, si_n = check_bit("se", se), check_bit("si", si), check_bit("si_n", si_n)
+        check_rails("si", (si, si_n), 1)
         for bit in BITS:
             check_rails(f"d[{bit}]", (d[bit], d_n[bit]), 0)
             check_rails(f"k[{bit}]", (k[bit], k_n[bit]), 0)

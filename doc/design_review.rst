@@ -57,7 +57,8 @@ named in the last column, and its check lands with it.
      - high
      - A transient of the whole routed block takes 10 to 24 minutes a corner.
      - The pipeline deck holds the dual-rail half with an ideal clock.
-     - The pipeline bench's run time in doc/ci_times.md, with the proof block.
+     - The pipeline bench's run time in doc/ci_times.md: the two corners run side by side, about 3.3 s
+       a cycle at ss over 86 cycles.
    * - DR6
      - medium
      - Gradient methods stop at the start point on a 0.01 um grid and report success.
@@ -79,7 +80,9 @@ named in the last column, and its check lands with it.
        stays flushed.
      - A held pair must hold an evaluated value, and the model refuses a run whose key was never loaded.
        S1 changes the load sequence.
-     - The pipeline bench and a model test, with the proof block.
+     - tests/test_model.py: a read of a pair that was never written fails. The pipeline bench compares
+       only after two flush captures and, in its compare leg, after the fill. The key's own load comes
+       with dredfp_1 (review:key_reload).
    * - R1
      - high
      - To save a diffusion break we proposed restoring nb through pb (and nbn through pbn) instead of
@@ -161,7 +164,8 @@ named in the last column, and its check lands with it.
        read 1.24% at tt. The select device now sits next to mx and the sib device at the rail.
      - signoff logic on drsdfp_1 at tt and ss (the legal key allows SI = SI_N = 0 with SE high);
        tests/test_sequential.py for the model; balance_drsdfp_1 with SI and SI_N from a previous pair.
-       The pipeline bench's scan leg comes with the proof block.
+       The pipeline bench raises SE one cycle after a flush capture and compares the chain's end
+       through 17 shifts, with flushes in the pattern.
    * - RB2
      - medium
      - signoff refuses a command bench that names no cell or never reads its netlist. The polarity

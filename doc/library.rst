@@ -513,3 +513,247 @@ Run: `make test` at commit 082e9cb with the gap count in place.tcl, which change
 At ss the pair's setup time (0.61 ns) and clock to output (0.61 ns) take most of the 2.0 ns period.
 block/sta_ss.tcl reads the routed netlist and the flow's SPEF with the kit's and our ss Liberty, and is
 run by hand: the flow's own reports are at tt, the only corner of the platform.
+
+Pipeline bench
+~~~~~~~~~~~~~~
+
+The bench pipeline runs the routed block through a transient and compares its outputs, cycle by cycle,
+with block/model.py. The model holds the twelve pairs' Q and Q_N and applies one clock edge a step: the
+pairs capture D, or SI with SE high, and the output pairs capture the P, N, P stage worked out from the
+input pairs as they were before the edge. A flush capture gives Q = Q_N = 0, and so does a scanned
+flush. The model refuses an input pair at the other polarity's flush value and a read of a pair that
+was never written, so a run must write every pair before it compares.
+
+hirail/pipeline.py writes the deck at run time, because it carries the routed capacitance of this run's
+flow. The deck holds our 24 instances from the routed netlist with the extracted cell netlists that
+signoff supplies, and each rail's total capacitance from the flow's SPEF as a capacitor to ground, plus
+the SDC's 5 fF on each output. The clock tree stays out, and every CLK pin takes an ideal clock with a
+2.0 ns period and 50 ps edges. Inputs change at the start of each cycle and the clock rises 1.0 ns later.
+Outputs are sampled 1.5 ns after each edge and read as 1 above 80% of VDD, as 0 below 20%, and as a
+mismatch between. The deck states a 50 ps maximum step and writes the outputs on a 0.5 ns grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - leg
+     - cycles
+     - inputs
+     - compared
+   * - init
+     - 2
+     - flush on d and k, SE low
+     - nothing (the second capture writes the output pairs)
+   * - scan
+     - 17
+     - SE high, si and si_n carry 1, 0, flush, 0, 1, flush and then flushes
+     - q[3] and q_n[3], the chain's end, every cycle
+   * - fill
+     - 2
+     - SE low, the first vector, then a flush
+     - nothing
+   * - compare
+     - 64
+     - evaluation and flush cycles in turn, d and k drawn with seed 1
+     - all eight outputs, every cycle
+
+SE rises one cycle after a flush capture, as the design review's RB1 asks. The command prints
+mismatches (every output sample that differs from the model) and cycles_compared (the compare leg's
+cycles), which the specification's rows judge, and scan_cycles_compared.
+
+Run: signoff sim of pipeline on the block routed at commit b8305d9. Both corners gave 0 mismatches over
+64 compared cycles and 17 scan cycles. The two corners ran side by side in 4 min 52 s, about 3.3 s of
+simulation per 2 ns cycle at ss. Sampled at the clock edge instead, the same waveforms gave 260
+mismatches, since every output still holds the previous cycle's value there.
+
+Routed rail pairs
+~~~~~~~~~~~~~~~~~
+
+Unequal rail loads after routing are the known weakness of dual-rail logic built from ordinary cells,
+because the router draws the two rails of a pair as unrelated nets. hirail/spef.py reads the flow's SPEF
+and prints each rail pair's capacitances and their mismatch, 100 x |C1 - C2| / mean, worst first, and
+`make block` writes the table to build/block/rail_pairs.txt. The capacitance is the net's total in the
+SPEF (wire to ground and coupling to other nets), without pin capacitance.
+
+Run: `python3 -m hirail.spef` on the block routed at commit b8305d9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - rails
+     - C1 (fF)
+     - C2 (fF)
+     - mismatch
+   * - rk1 Q/Q_N
+     - qk1, qk1_n
+     - 1.72
+     - 7.58
+     - 126.0%
+   * - ro1 Q/Q_N
+     - q[1], q_n[1]
+     - 1.94
+     - 7.55
+     - 118.4%
+   * - rd1 Q/Q_N
+     - qd1, qd1_n
+     - 2.60
+     - 9.47
+     - 113.8%
+   * - ro2 Q/Q_N
+     - q[2], q_n[2]
+     - 3.17
+     - 9.52
+     - 100.2%
+   * - rd2 Q/Q_N
+     - qd2, qd2_n
+     - 3.96
+     - 10.97
+     - 94.0%
+   * - rk2 Q/Q_N
+     - qk2, qk2_n
+     - 4.02
+     - 9.99
+     - 85.1%
+   * - rk0 Q/Q_N
+     - qk0, qk0_n
+     - 4.91
+     - 11.76
+     - 82.2%
+   * - ro0 Q/Q_N
+     - q[0], q_n[0]
+     - 3.72
+     - 8.83
+     - 81.5%
+   * - rd0 Q/Q_N
+     - qd0, qd0_n
+     - 2.87
+     - 6.74
+     - 80.5%
+   * - bp1 Y/Y_N
+     - z1, z1_n
+     - 1.58
+     - 0.77
+     - 68.6%
+   * - rd3 Q/Q_N
+     - qd3, qd3_n
+     - 8.53
+     - 16.37
+     - 63.0%
+   * - port d[0]/d_n[0]
+     - d[0], d_n[0]
+     - 2.23
+     - 1.16
+     - 62.8%
+   * - ro3 Q/Q_N
+     - q[3], q_n[3]
+     - 1.15
+     - 0.63
+     - 58.8%
+   * - port d[2]/d_n[2]
+     - d[2], d_n[2]
+     - 2.32
+     - 1.37
+     - 51.5%
+   * - port si/si_n
+     - si, si_n
+     - 1.07
+     - 1.81
+     - 51.3%
+   * - port k[3]/k_n[3]
+     - k[3], k_n[3]
+     - 2.94
+     - 4.81
+     - 48.4%
+   * - rk3 Q/Q_N
+     - qk3, qk3_n
+     - 8.31
+     - 12.26
+     - 38.3%
+   * - bp0 Y/Y_N
+     - z0, z0_n
+     - 1.67
+     - 1.16
+     - 35.8%
+   * - bp3 Y/Y_N
+     - z3, z3_n
+     - 1.68
+     - 1.17
+     - 35.7%
+   * - xp0 Y/Y_N
+     - x0, x0_n
+     - 1.88
+     - 2.63
+     - 33.3%
+   * - xn1 Y/Y_N
+     - y1, y1_n
+     - 2.55
+     - 1.89
+     - 30.0%
+   * - port k[0]/k_n[0]
+     - k[0], k_n[0]
+     - 2.12
+     - 2.83
+     - 28.7%
+   * - bn3 Y/Y_N
+     - y3, y3_n
+     - 1.38
+     - 1.10
+     - 22.7%
+   * - bp2 Y/Y_N
+     - z2, z2_n
+     - 0.82
+     - 0.66
+     - 20.9%
+   * - port d[3]/d_n[3]
+     - d[3], d_n[3]
+     - 2.89
+     - 3.55
+     - 20.4%
+   * - port k[2]/k_n[2]
+     - k[2], k_n[2]
+     - 3.22
+     - 2.68
+     - 18.3%
+   * - xn0 Y/Y_N
+     - y0, y0_n
+     - 1.17
+     - 1.34
+     - 13.8%
+   * - xp3 Y/Y_N
+     - x3, x3_n
+     - 3.52
+     - 3.09
+     - 12.9%
+   * - port d[1]/d_n[1]
+     - d[1], d_n[1]
+     - 1.18
+     - 1.34
+     - 12.3%
+   * - xp1 Y/Y_N
+     - x1, x1_n
+     - 3.24
+     - 2.99
+     - 7.9%
+   * - xn2 Y/Y_N
+     - y2, y2_n
+     - 2.43
+     - 2.56
+     - 5.0%
+   * - xp2 Y/Y_N
+     - x2, x2_n
+     - 2.15
+     - 2.20
+     - 2.2%
+   * - port k[1]/k_n[1]
+     - k[1], k_n[1]
+     - 1.97
+     - 1.94
+     - 1.6%
+
+The register outputs are the worst pairs: Q_N carries 38% to 126% more than Q on eleven of the twelve
+pairs, up to 5.9 fF more (rk1). drsdfp_1 has Q at its right end and Q_N at its left end, 25.5 um apart,
+and both rails must reach the same XOR and the next pair's SI and SI_N, so one rail crosses the length of
+the cell. At 1.8 V a 5.9 fF difference is 10.6 fC each time that rail rises instead of the other, against
+the pair's own 154 fC a cycle. This is arithmetic on the table, not a simulation. The gates' pairs,
+whose outputs sit close together, mostly stay within 35%. The pair's layout is listed on
+signoff/pending as layout:drsdfp_1_output_ends.

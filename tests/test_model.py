@@ -199,7 +199,7 @@ GOOD = dict(d=(1, 0, 1, 1), d_n=(0, 1, 0, 0), k=(0, 0, 1, 0), k_n=(1, 1, 0, 1), 
     ({"d": (1, 0, 0, 1)}, r"d\[2\] is \(0, 0\)"),
     ({"k": (0, 0, 1, 0), "k_n": (1, 1, 0, 0)}, r"k\[3\] is \(0, 0\)"),
     ({"d": (1, 0, 0, 1), "se": 1}, r"d\[2\] is \(0, 0\)"),
-    ({"se": 1, "si": 1, "si_n": 1}, r"SI is \(1, 1\)"),
+    ({"se": 1, "si": 1, "si_n": 1}, r"si is \(1, 1\)"),
     ({"d": (1, 0, 2, 1)}, r"d\[2\] is 2"),
     ({"k_n": (1, 1, 0, -1)}, r"k_n\[3\] is -1"),
     ({"d": (1, 0, "1", 1)}, r"d\[2\] is '1'"),
@@ -220,11 +220,11 @@ def test_illegal_inputs_are_refused(change, message):
         block.outputs()
 
 
-def test_si_is_free_with_se_low():
-    # The scan input is not selected with SE low, so (1, 1) there is let through.
+def test_si_is_refused_at_1_1_with_se_low_too():
+    # The pair's legal states refuse SI = SI_N = 1 whatever SE is.
     block = Pipe4()
-    block.step(**(GOOD | {"si": 1, "si_n": 1}))
-    assert block.pair("rd0") == (1, 0)
+    with pytest.raises(ModelError, match=r"si is \(1, 1\)"):
+        block.step(**(GOOD | {"si": 1, "si_n": 1}))
 
 
 @pytest.mark.parametrize("gate, rails, message", [

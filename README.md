@@ -39,7 +39,7 @@ not built yet.
 | drsdfp_1 | scan register pair: Q = D, or SI when SE, at CLK rise; Q = Q_N = 0 after a flush or a scanned flush | 57 sites | drawn and characterised |
 
 Each has an energy-balance bench (balance_CELL). What signoff passes for each cell, and everything
-still open (the rest of the planned library, the sizing loop, the pipeline bench and any figure not met),
+still open (the rest of the planned library, the sizing loop and any figure not met),
 is on `signoff/pending` and in the library guide, doc/library.rst.
 
 ## Proof block
@@ -51,7 +51,7 @@ into the output pairs. Its twelve drsdfp_1 form one scan chain from si, si_n to 
 runs on 2 threads with a fixed seed, writes only under build/block, and sends what it prints to
 build/block/flow.txt. `make test` depends on it, so CI routes the block from source on every landing.
 
-After the flow, two of our checks read its output, and `make block` fails if either fails:
+After the flow, three of our programs read its output, and `make block` fails if any of them fails:
 
 * `python3 -m hirail.access` reads the routing logs and the final DEF. It fails when the router reports a
   pin without an access point, when detailed routing ends with a DRC violation, or when no drsdfp_1
@@ -60,8 +60,13 @@ After the flow, two of our checks read its output, and `make block` fails if eit
   driver and loads disagree in flush polarity (a P gate into a P gate, for example), on a rail pair that
   does not come from one driver's two outputs, on a kit cell on a rail, and on an unknown cell or pin.
 
-Both fail on a missing, empty or garbled input. DRC and LVS of the routed block are signoff's routed
-check.
+* `python3 -m hirail.spef` reads the routed netlist and the flow's SPEF and writes every rail pair's
+  capacitances and their mismatch, worst first, to build/block/rail_pairs.txt.
+
+Each fails on a missing, empty or garbled input. DRC and LVS of the routed block are signoff's routed
+check. signoff's bench pipeline (`python3 -m hirail.pipeline`) then simulates the block's dual-rail half
+with the routed capacitances at tt and ss, through a scan shift and 64 alternating flush and evaluation
+cycles, and compares the outputs with the cycle model in block/model.py.
 
 ## Layout
 
@@ -73,5 +78,5 @@ check.
 | signoff/ | hirail.toml, the locked hirail.limits.toml and pending |
 | lef/, lib/, verilog/ | committed views, equal to the ones the build writes |
 | doc/ | library guide, design review, CI times |
-| block/ | drfl_pipe4: netlist, constraints, ORFS configuration, pair placement and dont_touch scripts |
+| block/ | drfl_pipe4: netlist, constraints, ORFS configuration, pair placement and dont_touch scripts, and the cycle model |
 | tests/ | pytest tests; tests/cases/ holds our own inputs, tests/faults/ the planted-bug patches |
