@@ -174,6 +174,13 @@ def deck(netlist: polarity.Netlist, table: dict, caps: dict, subckts: dict, cycl
                 raise PipelineError(f"{instance.name}: port {port} of {instance.cell} is not connected")
         lines.append(f"x{instance.name} {' '.join(nodes)} {instance.cell}")
 
+    # Node names drop brackets, so two nets must not map to one node.
+    nodes_used = {}
+    for net in rails:
+        other = nodes_used.setdefault(node(net), net)
+        if other != net:
+            raise PipelineError(f"nets {other} and {net} would share the node {node(net)}")
+
     # routed capacitance of every rail, and the output load
     for net in sorted(rails):
         if net not in caps:
@@ -310,7 +317,8 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         return run(arguments.netlist, arguments.spef, arguments.minutes)
-    except (PipelineError, polarity.PolarityError, spef.SpefError, OSError, subprocess.TimeoutExpired) as error:
+    except (PipelineError, polarity.PolarityError, spef.SpefError, OSError, ValueError,
+            subprocess.TimeoutExpired) as error:
         print(f"pipeline: {error}", file=sys.stderr)
         return 1
 

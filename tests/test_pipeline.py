@@ -235,3 +235,18 @@ def test_cell_without_a_netlist_fails():
 def test_input_levels_change_at_each_cycle_start():
     assert pipeline.levels(["0", "{vdd}", "{vdd}"]) == \
         "0 0 2.0000n 0 2.0500n {vdd} 4.0000n {vdd} 4.0500n {vdd}"
+
+
+def test_nets_that_would_share_a_node_fail():
+    # x_0_ and x[0] both become the node x_0_
+    netlist = polarity.read_netlist(pipeline.ROOT / "block" / "drfl_pipe4.v")
+    for instance in netlist.instances:
+        if instance.name == "xp0":
+            instance.connections["Y"] = "x_0_"
+        if instance.name == "xn0":
+            instance.connections["A"] = "x[0]"
+    netlist.nets += ["x_0_", "x[0]"]
+    caps = {net: 1.0 for net in netlist.nets}
+    with pytest.raises(PipelineError, match=r"would share the node x_0_"):
+        pipeline.deck(netlist, polarity.read_table(polarity.TABLE), caps, pipeline.ports_of(SUBCKTS),
+                      pipeline.schedule(), "header.spice", "cells.spice")
