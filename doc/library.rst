@@ -487,7 +487,8 @@ P to P edge.
 Results
 ~~~~~~~
 
-Run: `make test` at commit 082e9cb with the gap count in place.tcl, which changes no placement.
+Run: CI (`.ci/run` on a clean clone, 2 cores) at commit b8305d9, and block/sta_ss.tcl on the same
+routed block for the ss line. The flow took 294 s, of which detailed routing took 250 s.
 
 .. list-table::
    :header-rows: 1
@@ -499,8 +500,8 @@ Run: `make test` at commit 082e9cb with the gap count in place.tcl, which change
    * - instances
      - 219: 12 drsdfp_1, 7 XORs, 5 buffers, 3 clkbuf_8, 32 taps and 160 fill cells
    * - detailed routing
-     - 0 violations, every pin with an access point; a last pair of met1 spacing violations took the
-       router's stubborn-tile pass about 3 minutes
+     - 0 violations, every pin with an access point. The last two met1 spacing violations, both at
+       a drxor2p_1 A_N pad, took the router's stubborn-tile pass about 3 minutes
    * - signoff routed
      - LVS 994 devices match; DRC clean in KLayout and Magic
    * - polarity
@@ -509,6 +510,11 @@ Run: `make test` at commit 082e9cb with the gap count in place.tcl, which change
      - worst setup slack 0.79 ns (rd3 to ro2, 1.07 ns arrival), hold slack 0.18 ns, minimum period 1.21 ns
    * - ss, block/sta_ss.tcl
      - worst setup slack 0.121 ns (rd3 to ro2, 1.688 ns arrival, 0.61 ns setup), hold slack 0.050 ns
+
+The A_N pad of drxor2p_1 lies under the cell's A strap at the 1.19 um track, so a via can land on it
+only on the pad's upper end, between the strap and the cell's met1 at 1.79 um. The router reaches it,
+slowly. The XOR's new floorplan, which must wire A and A_N alike, should leave both pads open at one
+track.
 
 At ss the pair's setup time (0.61 ns) and clock to output (0.61 ns) take most of the 2.0 ns period.
 block/sta_ss.tcl reads the routed netlist and the flow's SPEF with the kit's and our ss Liberty, and is
