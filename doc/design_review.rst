@@ -57,7 +57,7 @@ named in the last column, and its check lands with it.
      - high
      - A transient of the whole routed block takes 10 to 24 minutes a corner.
      - The pipeline deck holds the dual-rail half with an ideal clock.
-     - The pipeline bench's run time in doc/ci_times.md: the two corners run side by side, about 3.3 s
+     - The pipeline bench's run time in doc/ci_times.md: the two corners run side by side, about 3 s
        a cycle at ss over 86 cycles.
    * - DR6
      - medium

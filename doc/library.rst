@@ -566,9 +566,10 @@ SE rises one cycle after a flush capture, as the design review's RB1 asks. The c
 mismatches (every output sample that differs from the model) and cycles_compared (the compare leg's
 cycles), which the specification's rows judge, and scan_cycles_compared.
 
-Run: signoff sim of pipeline on the block routed at commit b8305d9. Both corners gave 0 mismatches over
-64 compared cycles and 17 scan cycles. The two corners ran side by side in 4 min 52 s, about 3.3 s of
-simulation per 2 ns cycle at ss. Sampled at the clock edge instead, the same waveforms gave 260
+Run: CI on commit f15ba98 (signoff's spec check). Both corners gave 0 mismatches over 64 compared
+cycles and 17 scan cycles. signoff sim of the same bench on the block routed at commit b8305d9 gave the
+same figures and the same tt waveform, with the two corners side by side in 4 min 52 s, about 3 s of
+simulation per 2 ns cycle at ss. Sampled at the clock edge instead, those waveforms gave 260
 mismatches, since every output still holds the previous cycle's value there.
 
 Routed rail pairs
@@ -580,7 +581,7 @@ and prints each rail pair's capacitances and their mismatch, 100 x |C1 - C2| / m
 `make block` writes the table to build/block/rail_pairs.txt. The capacitance is the net's total in the
 SPEF (wire to ground and coupling to other nets), without pin capacitance.
 
-Run: `python3 -m hirail.spef` on the block routed at commit b8305d9.
+Run: `make block` in CI on commit f15ba98 (build/block/rail_pairs.txt).
 
 .. list-table::
    :header-rows: 1

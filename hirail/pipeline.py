@@ -313,7 +313,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m hirail.pipeline")
     parser.add_argument("--netlist", type=Path, default=RESULTS / "6_final.v")
     parser.add_argument("--spef", type=Path, default=RESULTS / "6_final.spef")
-    parser.add_argument("--minutes", type=float, default=30)
+    parser.add_argument("--minutes", type=float, default=20)
     arguments = parser.parse_args(argv)
     try:
         return run(arguments.netlist, arguments.spef, arguments.minutes)
