@@ -59,7 +59,6 @@ After the flow, three of our programs read its output, and `make block` fails if
 * `python3 -m hirail.polarity` reads the routed netlist and cells/polarity.toml. It fails on a net whose
   driver and loads disagree in flush polarity (a P gate into a P gate, for example), on a rail pair that
   does not come from one driver's two outputs, on a kit cell on a rail, and on an unknown cell or pin.
-
 * `python3 -m hirail.spef` reads the routed netlist and the flow's SPEF and writes every rail pair's
   capacitances and their mismatch, worst first, to build/block/rail_pairs.txt.
 
