@@ -179,8 +179,15 @@ def test_outside_the_subset(tmp_path, change, message):
     assert message in refused(tmp_path, edited(change))
 
 
-@pytest.mark.parametrize("name, message", [("garbled.v", "garbled.v:48: netlist ends inside instance ra"),
-                                           ("empty.v", "empty.v: empty netlist"),
+def test_netlist_cut_inside_an_instance_fails(tmp_path, capsys):
+    cut = tmp_path / "garbled.v"
+    cut.write_text("".join((CASES / "clean.v").read_text().splitlines(keepends=True)[:48]))
+    assert polarity.main([str(cut)]) == 1
+    out = capsys.readouterr()
+    assert "garbled.v:48: netlist ends inside instance ra" in out.err and out.out == "polarity: FAIL\n"
+
+
+@pytest.mark.parametrize("name, message", [("empty.v", "empty.v: empty netlist"),
                                            ("missing.v", "missing.v: no such netlist")])
 def test_unreadable_netlist_fails(capsys, name, message):
     assert polarity.main([str(CASES / name)]) == 1
