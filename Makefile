@@ -77,6 +77,7 @@ test: all build/.block
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 	$(PYTHON) -m hirail.balance --report build/signoff/hirail/report.json
+	$(PYTHON) -m hirail.wiring
 
 clean:
 	rm -rf build
