@@ -6,7 +6,8 @@ changed. Findings DR1 to DR9 come from the review of the architecture before any
 are reviews of changes we proposed while laying out the first cells. S1 and S2 are cases from a second
 reading of the plan, each run in a short schematic simulation. C1 to C3 come from the review of the
 register characteriser, which changed how DR4's searches run. RB1, RB2 and RB4 come from the review of
-the block, pipeline, balance and loop plans. A part that is not built yet is
+the block, pipeline, balance and loop plans. X1 to X6 come from the review of the XOR floorplans that
+wire A and A_N alike, and from the proof block runs that followed it. A part that is not built yet is
 named in the last column, and its check lands with it.
 
 .. list-table::
@@ -185,3 +186,59 @@ named in the last column, and its check lands with it.
      - tests/test_layout.py (60 sites refused, 59 drawn). drfl_pipe4's floorplan (151 sites by 11 rows)
        has 18 inner-row gaps for its 12 pairs, and block/place.tcl stops the flow if the gaps are fewer
        than the pairs. signoff routed on the block.
+   * - X1
+     - high
+     - A_N's strap was drawn 0.2 um past A's at each end so that the wiring report showed the two rails
+       equal (1.277 and 1.276 fF in drxor2p_1). The Liberty pin capacitances then read 4.773 fF for A and
+       4.916 fF for A_N at tt (2.95%), and the spread rose from 4.03% to 4.40% against the same layout
+       without the overhang. A_N's li1 couples to the switching outputs and to pb, which the wiring total
+       counts at face value and the pin capacitance with its Miller factor.
+     - The overhang was removed. The final layout shortens A_N's strap 0.3 um inside A's pads (X4), which
+       gives 1.7% on the Liberty pins of drxor2p_1 and a 14.6% line for A and A_N in the wiring report.
+       Both the wiring line and drxor2n_1's Liberty pair (3.4%) stay open.
+     - signoff spec at tt and ss; the committed Liberty (signoff rebuilt); signoff/pending
+       (layout:drxor2_a_wiring, layout:drxor2n_1_a_pin_cap).
+   * - X2
+     - high
+     - Both spreads are what is left after large terms cancel. Averaging the extracted capacitors over
+       both symmetries gives 0.03% (drxor2p_1) and 0.01% (drxor2n_1). Putting back only A's and A_N's
+       coupling to nb and nbn gives 7.6% in drxor2p_1, and only their coupling to pb and pbn 7.7% in
+       drxor2n_1.
+     - None inside 12 sites. Every inner net has one device under Y and one under Y_N, so all four inner
+       nets cross the middle, and two nets that cross the mirror axis on met1 are mirror images only if
+       they share a track there. The review found no track assignment or column order that avoids this.
+       drxor2n_1 stays on signoff/pending at 5.2%.
+     - signoff spec at tt and ss; the wiring report that `make test` prints.
+   * - X3
+     - high
+     - The reviewed layouts left one legal position for the router's mcon on Y_N, off the hd met1 tracks
+       (A_N's strap took the track the old layouts left free). In the proof block, global routing stopped
+       with no access point for Y_N on xn0, xn2, xp0 and xp2 (DRT-0073).
+     - The P gate's break widened to 0.68 um, with A_N's pads joined in the band and one riser in the
+       middle, so that pb's track could come down to 1.88 um. In the N gate nb and nbn cross at the break
+       with an li1 tab, which frees the track at 0.82 um above both outputs. Every output now has an hd
+       met1 track free above its vertical.
+     - tests/test_layout.py (an mcon landing on an hd track fits above Y and Y_N of both XORs);
+       hirail.access in `make block`.
+   * - X4
+     - high
+     - With A's and A_N's straps both across the full stage, the proof block's detailed routing stalled
+       at 16 to 19 violations after ten iterations, met1 shorts between each XOR's A and B beside the B
+       pad: the router reached A by running met1 out of the strap's end.
+     - A_N's strap stops 0.3 um inside A's pads, which leaves room for a via1 above the ends of A's strap.
+       The block then routed with 0 violations in three iterations.
+     - `make block` (hirail.access reads the route log) and signoff routed.
+   * - X5
+     - medium
+     - Our note on the balance said that equal coupling of A to nb and nbn was harmless. On the
+       symmetrised netlist 0.1 fF from A to both gives 2.9%: what matters is A against A_N.
+     - The library guide states the case as measured.
+     - None; a note.
+   * - X6
+     - low
+     - The mirror axis of the XOR's columns sat 5 nm right of the cell's centre line, so the rails'
+       mcons, npc and hvtp edges were not mirror images. The committed LEF and Liberty were also stale
+       after the change, and signoff lef failed on them.
+     - Columns are now placed about the centre line, and the views were rebuilt and committed.
+     - tests/test_layout.py (diffusion, poly, licon, wells, implants, npc and hvtp mirror about the
+       centre line); signoff lef and rebuilt.

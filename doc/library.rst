@@ -46,8 +46,8 @@ Every finger is at least 0.42 um, the narrowest width with a bin in the kit's co
 Widths sit on a 0.01 um grid. Pins are li1 shapes, and each connected piece of a pin covers an hd li1
 track crossing. Internal nets that cannot stay on li1 run on met1 tracks inside the cell. We place these
 at 0.495, 0.82, 1.19, 1.53, 1.90 and 2.225 um, slightly off the hd met1 grid, so that landing pads on
-neighbouring tracks need no stagger. Each XOR leaves 1.19 um or 1.53 um free of its own met1 above its
-pins, for the router.
+neighbouring tracks need no stagger. The XORs move some of these by up to 0.04 um (see the XOR's table
+below), and every li1 pin keeps an hd met1 track free above it for the router's mcon.
 
 Drawing a cell
 --------------
@@ -87,12 +87,50 @@ Y = A xor B and Y_N is its complement in evaluation. A pair at the other polarit
 
 The cell is 12 sites wide, against 7 for sky130_fd_sc_hd__xor2_1, which computes one rail with 10
 devices. Its columns, left to right, are two B_N gates, the Y half (A, A_N), a diffusion break, the
-Y_N half (A_N, A) and two B gates. The A_N gates of the two halves meet across the break under one poly
-bridge, and each pair of B gates is bridged too, so A_N, B and B_N each have a single pad. The two A
-gates are joined on met1, which is part of the A pin. In the P gate the pfet row at each end chains a
-restoring pfet and a B-stage pfet around one VPWR contact into the A half next to it, and the B-stage
-nfet sits alone under the outer column. In the N gate the rows swap roles. The columns would fit 11
-sites, but the first and last pfet gates must leave room for the hvtp legs.
+Y_N half (A_N, A) and two B gates. The right half is the mirror image of the left with B and B_N, Y and
+Y_N, nb and nbn, and pb and pbn exchanged, so the diffusion, poly, contacts, wells and implants of every
+rail pair are mirror images about the cell's centre line. Each pair of B gates is joined by a poly
+bridge with one pad. In the P gate the pfet row at each end chains a restoring pfet and a B-stage pfet
+around one VPWR contact into the A half next to it, and the B-stage nfet sits alone under the outer
+column. In the N gate the rows swap roles.
+
+A and A_N are wired the same way. Each gate has a short poly jog to a pad beside it, A's at the two
+outer contacts of the A stage and A_N's at the two contacts beside the break. A's pads take mcons in the
+band, joined by a met1 strap across the stage. A_N's pads are joined by li1 in the band, which rises in
+the middle of the break to A_N's met1 strap above A's. The straps are the met1 part of the pins. The
+break is 0.68 um wide, which leaves room for A_N's riser between the pfet contacts beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - met1
+     - drxor2p_1
+     - drxor2n_1
+   * - 0.495 um
+     - nbn
+     - nb and nbn, crossing at the break
+   * - 0.82 um
+     - nb
+     - nbn, over the break only
+   * - 1.16 / 1.19 um
+     - A strap (1.16 um, below its landings)
+     - A strap
+   * - 1.515 / 1.535 um
+     - A_N strap
+     - A_N strap
+   * - 1.88 / 1.90 um
+     - pb
+     - pb, then pbn past the A stage
+   * - 2.225 um
+     - pbn
+     - pbn, then pb past the A stage
+
+A_N's strap stops 0.3 um inside A's pads. With both straps across the full stage the router could reach
+A only by running met1 out of the cell's end past the B pad, and the proof block's detailed routing
+stopped at 16 violations; with the shorter strap it routed clean. The strap heights differ between the
+gates so that a via1 with its met1 pad fits on the middle of either strap, and every output vertical has
+an hd met1 track free above it for the router's mcon. The B pads sit 0.1 um inside their columns, so that
+their li1 covers an li1 track.
 
 An earlier layout restored nb through pb to save a diffusion break. Its review (R1 in the design
 review) showed the P gate's B precharge arc 56% slower at ss, so the plan's restoring devices were kept.
@@ -349,14 +387,93 @@ Run: signoff sim of each bench at tt and ss, on the netlists of the landing that
      - 0.001%
      - 10.4 fC
 
-Both XORs miss the specification's 5% and stand on signoff/pending. The cause is the wiring, not the
-devices: the same bench on the schematic netlist gives 0.05% for drxor2p_1, and so does the extracted
-netlist with its wiring capacitances averaged over the cell's two symmetries (A with A_N, and B with B_N
-together with nb, nbn, pb and pbn). Averaged one group at a time, the largest terms are A's coupling to
-nb and nbn (the met1 that joins the two A gates runs 0.23 um above nb's track), A's coupling to pb and
-pbn, and the rails' coupling to the two nfet tracks and the two pfet tracks, which sit at different
-distances from the rails. The A pin also carries 4.7 fF against 4.1 fF on A_N, which the drivers'
-figure shows.
+Rail pairs of the XOR
+~~~~~~~~~~~~~~~~~~~~~
+
+The same bench on the schematic netlist gives 0.05% for drxor2p_1, so what the XORs miss is wiring.
+`python3 -m hirail.wiring` reads the netlists that signoff extract writes and prints, for every rail pair
+of every DR cell, each rail's total wiring capacitance (every Cw capacitor on the net, to supplies and to
+other nets) and their mismatch, worst first. `make test` prints it. The pairs are the pins (A and A_N,
+B and B_N, Y and Y_N) and the inner nets (nb and nbn, pb and pbn in the XORs, each latch node with its
+partner in the register). Run: `make test` at the commit that drew the layouts below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - drxor2p_1 (fF)
+     - mismatch
+     - drxor2n_1 (fF)
+     - mismatch
+   * - A / A_N
+     - 1.267 / 1.094
+     - 14.6%
+     - 1.224 / 1.151
+     - 6.1%
+   * - B / B_N
+     - 0.393 / 0.388
+     - 1.2%
+     - 0.399 / 0.403
+     - 1.0%
+   * - Y / Y_N
+     - 0.422 / 0.423
+     - 0.2%
+     - 0.421 / 0.415
+     - 1.4%
+   * - nb / nbn
+     - 1.321 / 1.280
+     - 3.2%
+     - 0.586 / 0.678
+     - 14.6%
+   * - pb / pbn
+     - 0.731 / 0.749
+     - 2.4%
+     - 1.467 / 1.495
+     - 1.8%
+
+The totals do not tell the whole story, because the spread depends on what each rail couples to. We
+averaged the extracted netlist's capacitors over the cell's two symmetries (A with A_N, and B with B_N
+together with the inner pairs), which gives 0.03%, and then put back one extracted coupling at a time.
+0.1 fF more from A to one inner node gives 2.3% for the cell alone and 3.0% with the drivers, and the
+same 0.1 fF from A to both nb and nbn still gives 2.9%: what matters is that A and A_N couple alike.
+Coupling A to nb and nbn and A_N to pb and pbn, 0.05 fF each, gives 0.2%. 0.1 fF more from VGND to one
+inner node gives 0.9%. Couplings between the two rails of a pair cost nothing.
+
+The mirror cannot cover the inner pairs. Every inner net has one device under Y and one under Y_N (nb
+is the source of A's nfet to Y and of A_N's nfet to Y_N), so all four inner nets cross the middle of the
+cell, and two nets that cross a mirror axis on met1 can be mirror images only if they share a track
+there. One pair in each gate has contacts at both ends of the A stage and runs over the whole stage on
+two tracks, one of them next to a rail: nb and nbn in the P gate, pb and pbn in the N gate. In the N gate
+pb and pbn swap tracks past the A stage, so that both run next to the VPWR rail for part of their length,
+which took an earlier draft from 6.6% to 5.8%. The other pair crosses at the break. An earlier draft
+also drew A_N's strap as long as A's. The wiring report then read 1.1% for A and A_N in drxor2p_1, but
+the Liberty pin capacitances differed by 2.7%, because A_N's li1 couples to the switching outputs and to
+pb where A's couples to the B pins, and the proof block did not route clean. The shorter strap brings
+the Liberty pins of drxor2p_1 within 1.7%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - drxor2p_1
+     - drxor2n_1
+   * - spread_pct tt / ss
+     - 4.21% / 4.09%
+     - 5.18% / 5.14%
+   * - cell alone tt / ss
+     - 1.81% / 1.77%
+     - 5.18% / 5.14%
+   * - Liberty A / A_N, tt
+     - 4.785 / 4.704 fF (1.7%)
+     - 4.461 / 4.310 fF (3.4%)
+   * - worst ss arc at 0.0531 ns and 2.68 fF
+     - 120.0 ps (119.3 ps before)
+     - 206.7 ps (204.0 ps before)
+
+drxor2p_1 meets the specification's 5% at both corners. drxor2n_1 misses it by 0.2% and stays on
+signoff/pending, and so do the A and A_N wiring figures of both gates and drxor2n_1's Liberty pair.
+Most of drxor2n_1's spread comes from pb and pbn: pbn couples 0.53 fF to VPWR against 0.28 fF on pb,
+and A_N couples 0.23 fF to pb against 0.06 fF to pbn. The cell-alone spread of drxor2p_1 fell from 6.9% to 1.8%.
 
 The register drsdfp_1 has a bench of its own form, balance_drsdfp_1. An ideal clock with 50 ps edges runs
 throughout, with a 2 ns period and a 0.5 ns high phase, and each cycle is two periods. The driver inputs
@@ -511,10 +628,11 @@ routed block for the ss line. The flow took 294 s, of which detailed routing too
    * - ss, block/sta_ss.tcl
      - worst setup slack 0.121 ns (rd3 to ro2, 1.688 ns arrival, 0.61 ns setup), hold slack 0.050 ns
 
-The A_N pad of drxor2p_1 lies under the cell's A strap at the 1.19 um track, so a via can land on it
-only on the pad's upper end, between the strap and the cell's met1 at 1.79 um. The router reaches it,
-slowly. The XOR's new floorplan, which must wire A and A_N alike, should leave both pads open at one
-track.
+The XOR floorplans that wire A and A_N alike (Rail pairs of the XOR) changed the detailed routing. With
+both input straps across the XOR's whole A stage the router stalled at 16 violations, and with A_N's
+strap 0.3 um shorter it routed clean in three iterations and 49 s, against about 4 minutes before (run:
+`make test` on 8 cores at the commit that landed those floorplans). The rest of the table is from the
+earlier run.
 
 At ss the pair's setup time (0.61 ns) and clock to output (0.61 ns) take most of the 2.0 ns period.
 block/sta_ss.tcl reads the routed netlist and the flow's SPEF with the kit's and our ss Liberty, and is

@@ -194,3 +194,53 @@ def test_register_flip_flops_are_mirror_images():
     for layer in (layers.DIFF, layers.POLY, layers.LICON, layers.LI, layers.MCON, layers.MET1):
         shapes = drawing.region(layer).merged()
         assert ((shapes & left).transformed(flip) ^ (shapes & right)).is_empty(), f"layer {layer} differs"
+
+
+# balanced XOR
+
+XORS = [(drxor2.p_gate, drxor2.COLUMNS), (drxor2.n_gate, drxor2.COLUMNS)]
+
+
+def poly_licons_under(drawing, net):
+    pads = db.Region([box for layer, box in drawing.pins[net] if layer == layers.LI])
+    poly_licons = drawing.region(layers.LICON) - drawing.region(layers.DIFF)
+    return poly_licons.interacting(pads).count()
+
+
+@pytest.mark.parametrize("generator, columns", XORS)
+def test_xor_devices_pads_wells_and_implants_are_mirror_images(generator, columns):
+    drawing = floorplan.draw(generator(widths(wn_a=0.55, wn_b=0.55)))
+    width = template.width_of(drxor2.SITES)
+    assert columns.P0 + columns.P9 == width
+    flip = db.Trans(db.Trans.M90, width, 0)
+    for layer in (layers.DIFF, layers.POLY, layers.LICON, layers.NWELL, layers.NSDM, layers.PSDM, layers.NPC,
+                  layers.HVTP):
+        shapes = drawing.region(layer).merged()
+        assert (shapes.transformed(flip) ^ shapes).is_empty(), f"layer {layer} differs"
+
+
+@pytest.mark.parametrize("generator, columns", XORS)
+def test_xor_a_and_a_n_each_have_two_pads_and_a_strap_across_the_a_stage(generator, columns):
+    drawing = floorplan.draw(generator(widths(wn_a=0.55, wn_b=0.55)))
+    straps = {}
+    for net in ("A", "A_N"):
+        met1 = db.Region([box for layer, box in drawing.pins[net] if layer == layers.MET1]).merged()
+        assert met1.count() == 1, net
+        straps[net] = met1.bbox()
+        assert poly_licons_under(drawing, net) == 2, net
+    assert straps["A"].left <= columns.P2 - drxor2.LANDING and straps["A"].right >= columns.P7 + drxor2.LANDING
+    # A_N's strap crosses both output columns and stops short of A's pads
+    assert straps["A_N"].left < columns.P3 and straps["A_N"].right > columns.P6
+    assert straps["A_N"].left >= columns.P2 + drxor2.LANDING and straps["A_N"].right <= columns.P7 - drxor2.LANDING
+
+
+@pytest.mark.parametrize("generator, columns", XORS)
+def test_xor_outputs_keep_room_for_an_mcon_on_an_hd_track(generator, columns):
+    # the router's mcon on Y or Y_N needs its met1 landing 0.14 um clear of the cell's own met1
+    drawing = floorplan.draw(generator(widths(wn_a=0.55, wn_b=0.55)))
+    grown = drawing.region(layers.MET1).merged().sized(rules.M1_SPACE.nm)
+    for x in (columns.P3, columns.P6):
+        free = [y for y in template.M1_TRACKS
+                if (db.Region(db.Box(x - drxor2.LANDING, y - 115, x + drxor2.LANDING, y + 115))
+                    & grown).is_empty()]
+        assert free, x
