@@ -125,9 +125,9 @@ break is 0.68 um wide, which leaves room for A_N's riser between the pfet contac
      - pbn
      - pbn, then pb past the A stage
 
-A_N's strap stops 0.3 um inside A's pads. With both straps across the full stage the router could reach
-A only by running met1 out of the cell's end past the B pad, and the proof block's detailed routing
-stopped at 16 violations; with the shorter strap it routed clean. The strap heights differ between the
+A_N's strap stops 0.3 um inside A's pads. With both straps across the full stage the router reached A
+by running met1 out of the strap's end towards the B pad, and the proof block's detailed routing stalled
+at 16 violations, A shorted to B beside the B pad in each XOR. With the shorter strap it routed clean. The strap heights differ between the
 gates so that a via1 with its met1 pad fits on the middle of either strap, and every output vertical has
 an hd met1 track free above it for the router's mcon. The B pads sit 0.1 um inside their columns, so that
 their li1 covers an li1 track.
@@ -351,7 +351,8 @@ judge:
 * spread_with_drivers_pct, the cell's charge plus its drivers', divided by the cell's own mean charge.
   The drivers' charge depends on the data when the two rails of an input carry unequal capacitance.
 
-Run: signoff sim of each bench at tt and ss, on the netlists of the landing that added the benches.
+Run: signoff sim of each bench at tt and ss, for the XORs in CI at commit 8a55eb4 (the balanced
+floorplans) and for the other cells on the netlists of the landing that added the benches.
 
 .. list-table::
    :header-rows: 1
@@ -363,17 +364,17 @@ Run: signoff sim of each bench at tt and ss, on the netlists of the landing that
      - cell alone ss
      - charge per cycle tt
    * - drxor2p_1
-     - 10.4%
-     - 9.9%
-     - 6.9%
-     - 6.6%
-     - 22.1 fC
+     - 4.21%
+     - 4.09%
+     - 1.81%
+     - 1.77%
+     - 22.4 fC
    * - drxor2n_1
-     - 12.4%
-     - 12.1%
-     - 8.8%
-     - 8.7%
-     - 21.3 fC
+     - 5.18%
+     - 5.14%
+     - 5.18%
+     - 5.14%
+     - 21.6 fC
    * - drbufp_1
      - 0.010%
      - 0.009%
@@ -395,7 +396,7 @@ The same bench on the schematic netlist gives 0.05% for drxor2p_1, so what the X
 of every DR cell, each rail's total wiring capacitance (every Cw capacitor on the net, to supplies and to
 other nets) and their mismatch, worst first. `make test` prints it. The pairs are the pins (A and A_N,
 B and B_N, Y and Y_N) and the inner nets (nb and nbn, pb and pbn in the XORs, each latch node with its
-partner in the register). Run: `make test` at the commit that drew the layouts below.
+partner in the register). Run: CI at commit 8a55eb4, which landed the layouts below.
 
 .. list-table::
    :header-rows: 1
@@ -630,9 +631,9 @@ routed block for the ss line. The flow took 294 s, of which detailed routing too
 
 The XOR floorplans that wire A and A_N alike (Rail pairs of the XOR) changed the detailed routing. With
 both input straps across the XOR's whole A stage the router stalled at 16 violations, and with A_N's
-strap 0.3 um shorter it routed clean in three iterations and 49 s, against about 4 minutes before (run:
-`make test` on 8 cores at the commit that landed those floorplans). The rest of the table is from the
-earlier run.
+strap 0.3 um shorter it routed clean in three iterations, in 54 s against 240 s before (run: CI at commit
+8a55eb4, which landed those floorplans; the worst tt setup slack there was 0.78 ns with no hold
+violation). The rest of the table is from the earlier run.
 
 At ss the pair's setup time (0.61 ns) and clock to output (0.61 ns) take most of the 2.0 ns period.
 block/sta_ss.tcl reads the routed netlist and the flow's SPEF with the kit's and our ss Liberty, and is
@@ -695,7 +696,7 @@ Routed rail pairs
 
 Unequal rail loads after routing are the known weakness of dual-rail logic built from ordinary cells,
 because the router draws the two rails of a pair as unrelated nets. hirail/spef.py reads the flow's SPEF
-and prints each rail pair's capacitances and their mismatch, 100 x |C1 - C2| / mean, worst first, and
+and prints each rail pair's capacitances and their mismatch, 100 x abs(C1 - C2) / mean, worst first, and
 `make block` writes the table to build/block/rail_pairs.txt. The capacitance is the net's total in the
 SPEF (wire to ground and coupling to other nets), without pin capacitance.
 

@@ -47,6 +47,9 @@ both corners side by side. The first 12 cycles at ss, flushes and scan shifts, t
 load, and 6 cycles took 29 s, so about 1.5 s a cycle there; the compare leg's evaluation cycles cost
 more, about 3 s a cycle over the whole run. The bench's `minutes` is 20.
 
-The block's flow runs on 2 threads. Its detailed routing spends about 3 of its 4 minutes clearing two
-met1 spacing violations beside drxor2p_1's A_N pad in its stubborn-tile pass (see the library guide's
-Proof block section).
+The block's flow runs on 2 threads. At f15ba98 its detailed routing spent about 3 of its 4 minutes clearing
+two met1 spacing violations beside drxor2p_1's A_N pad in its stubborn-tile pass. The balanced XOR
+floorplans of 8a55eb4 removed that pad: detailed routing then took 54 s and global routing 30 s.
+
+At 8a55eb4 CI took 2,380 s in all: install 3 s, build 1,483 s (characterisation 1,474 s for the same
+6,300 transients), test 894 s.
