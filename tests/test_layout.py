@@ -239,8 +239,9 @@ def test_xor_outputs_keep_room_for_an_mcon_on_an_hd_track(generator, columns):
     # the router's mcon on Y or Y_N needs its met1 landing 0.14 um clear of the cell's own met1
     drawing = floorplan.draw(generator(widths(wn_a=0.55, wn_b=0.55)))
     grown = drawing.region(layers.MET1).merged().sized(rules.M1_SPACE.nm)
+    across = rules.MCON.nm // 2 + rules.M1_MCON.nm
     for x in (columns.P3, columns.P6):
         free = [y for y in template.M1_TRACKS
-                if (db.Region(db.Box(x - drxor2.LANDING, y - 115, x + drxor2.LANDING, y + 115))
+                if (db.Region(db.Box(x - drxor2.LANDING, y - across, x + drxor2.LANDING, y + across))
                     & grown).is_empty()]
         assert free, x

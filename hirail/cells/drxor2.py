@@ -16,7 +16,7 @@ from dataclasses import dataclass
 from hirail import layers
 from hirail import rules as r
 from hirail import template as t
-from hirail.floorplan import Contact, Floorplan, Gate, Island, Pad, Wire, check_sizing_grid
+from hirail.floorplan import PAD_LI, Contact, Floorplan, Gate, Island, Pad, Wire, check_sizing_grid
 from hirail.sizing import nm
 
 PARAMETERS = ("wn_a", "wp_a", "wn_b", "wp_b")
@@ -32,7 +32,6 @@ P_LOW, P_HIGH = 1900, 2225
 HALF = r.M1_WIDTH.nm // 2
 LANDING = r.LICON.nm // 2 + r.M1_MCON_END.nm      # half the length of an mcon's met1 landing
 JOG = LANDING + r.M1_SPACE.nm + HALF               # a met1 jog's centre from a neighbouring landing
-PAD_LI = (t.PAD_Y - r.LICON.nm // 2, t.PAD_Y + r.LICON.nm // 2)
 # A_N's strap stops this far inside A's pads, which leaves room above the ends of A's strap for the
 # router's via1 (with both straps full length the proof block did not route clean)
 A_N_SHORT = 300
