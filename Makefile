@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hirail.toml
 SOURCES := $(shell find hirail cells -type f -not -name '*.pyc') requirements.txt
 
-.PHONY: all deps cells lef extract lib verilog benches block signoff test clean
+.PHONY: all deps cells lef extract lib verilog benches block signoff test loop clean
 
 all: build/.verilog build/.lef build/.benches
 
@@ -78,6 +78,15 @@ test: all build/.block
 	$(SIGNOFF) run $(CONFIG)
 	$(PYTHON) -m hirail.balance --report build/signoff/hirail/report.json
 	$(PYTHON) -m hirail.wiring
+
+# sizing loop for one cell, outside CI: make loop CELL=drxor2p_1 [EVALS=150 SEED=1 JOBS=cores]
+EVALS ?= 150
+SEED ?= 1
+JOBS ?= $(shell nproc)
+
+loop: build/.deps
+	@test -n "$(CELL)" || { echo "loop: name a cell, as in make loop CELL=drxor2p_1"; exit 1; }
+	$(PYTHON) -m hirail.loop $(CELL) --evals $(EVALS) --seed $(SEED) --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -5,9 +5,10 @@ Every finding below was shown with a failing case in a simulation or a worked ex
 changed. Findings DR1 to DR9 come from the review of the architecture before any design work. R1 and R2
 are reviews of changes we proposed while laying out the first cells. S1 and S2 are cases from a second
 reading of the plan, each run in a short schematic simulation. C1 to C3 come from the review of the
-register characteriser, which changed how DR4's searches run. RB1, RB2 and RB4 come from the review of
-the block, pipeline, balance and loop plans. X1 to X6 come from the review of the XOR floorplans that
-wire A and A_N alike, and from the proof block runs that followed it. A part that is not built yet is
+register characteriser, which changed how DR4's searches run. RB1 to RB4 come from the review of the
+block, pipeline, balance and loop plans. X1 to X6 come from the review of the XOR floorplans that
+wire A and A_N alike, and from the proof block runs that followed it. L1 to L4 come from a review of the
+sizing loop as first written, which ran stand-in workers, surrogates and real points against it. A part that is not built yet is
 named in the last column, and its check lands with it.
 
 .. list-table::
@@ -64,12 +65,15 @@ named in the last column, and its check lands with it.
      - medium
      - Gradient methods stop at the start point on a 0.01 um grid and report success.
      - Derivative-free methods on the grid, a snapped surrogate test, at most 8 sizing groups.
-     - The surrogate test, with the sizing loop.
+     - tests/test_loop.py: Nelder-Mead through the loop's own snap ends within one grid step of a
+       seeded bowl's minimum (three seeds), and of a minimum set by a refused width and the balance
+       limit; a register's ninth group is refused. The loop's logs in doc/loop/.
    * - DR7
      - medium
      - Two loop workers sharing build/extracted overwrite each other's netlists.
      - Each worker runs signoff extract in its own folder.
-     - The two-worker test, with the sizing loop.
+     - tests/test_loop.py: two workers evaluate drbufp_1 at different widths at the same time, and each
+       point's widths, read back from its own extracted netlist, are its own.
    * - DR8
      - medium
      - A balance figure over codes that include DE mixes hold and capture cycles.
@@ -175,7 +179,19 @@ named in the last column, and its check lands with it.
      - Each is a [[fault]] of signoff's command kind (patch, command, and the text printed on failure),
        and `make test` runs it on the clean tree.
      - signoff faults: p_to_p_edge (tests/faults/drfl_pipe4_p_to_p.patch, which feeds a P buffer from a P
-       XOR) fails hirail.polarity with "P to P". The surrogate and worst-arc faults come with the loop.
+       XOR) fails hirail.polarity with "P to P". objective_sign_surrogate and objective_sign_worst_arc
+       apply tests/faults/loop_objective_sign.patch, which flips the sign of the loop's objective, and
+       must fail the surrogate tests and the worst-arc test of tests/test_loop.py.
+   * - RB3
+     - medium
+     - The widened pull-down patch quoted drbufp_1's sizing (wn_y = 0.52). Once the loop writes new
+       widths the patch no longer applies, the fault errors, and CI fails at the loop's landing.
+     - The patch now doubles wn_y in hirail/build.py, where the committed sizing is read for drbufp_1, so
+       the layout and the schematic both carry the doubled width whatever the file holds. The two rails
+       keep separate keys (wn_y, wn_yn) in sizing.toml, and the loop ties them through its groups.
+     - tests/test_loop.py dry-runs every patch in tests/faults/ against a copy of the tree after the
+       loop's writer has changed every sizing file. signoff faults: widened_pulldown fails
+       spec:balance_drbufp_1.
    * - RB4
      - medium
      - The sky130hd flow places taps 14 um apart in a block's first and last rows and 28 um apart,
@@ -242,3 +258,33 @@ named in the last column, and its check lands with it.
      - Columns are now placed about the centre line, and the views were rebuilt and committed.
      - tests/test_layout.py (diffusion, poly, licon, wells, implants, npc and hvtp mirror about the
        centre line); signoff lef and rebuilt.
+   * - L1
+     - high
+     - The loop handed a batch of points to its workers by position, through one thread pool, so a free
+       thread could start a point on a worker that was still busy. Two drbufp_1 points run that way on
+       one worker failed with "another run is using build/signoff/hirail.extract.drbufp_1" or with the
+       other point's widths in the netlist, and could have shared the tt and ss folders.
+     - Workers are taken from a queue, so each evaluates one point at a time.
+     - tests/test_loop.py: five points on two stand-in workers, the first slow, with no point started
+       on a busy worker.
+   * - L2
+     - medium
+     - A group's ratio was applied to the unsnapped parameter, so drsdfp_1's clock group at 0.496 and
+       0.504 gave wp_ck 0.73 and 0.74 under one logged parameter, 0.50.
+     - The parameter is snapped first and each width taken from it.
+     - tests/test_loop.py: both values give the same widths.
+   * - L3
+     - medium
+     - On two arcs that trade the groups against each other (eval = 19.17/n + 38.44p, flush =
+       11.33/p + 20.39n), the axis-aligned simplex stopped at 42.06 ps for seeds 1, 2, 3 and 18,
+       against 40.70 ps at the grid's minimum, with 120 of 150 points unspent. The same happened with
+       COBYLA on the worst arc as a constraint.
+     - The first simplex of each round lies along a seeded random rotation. 30 seeds each of this
+       ridge, the bowl and the refused-width surrogates now end within one grid step.
+     - tests/test_loop.py: the ridge surrogate at three seeds, which the sign fault also fails.
+   * - L4
+     - low
+     - doc/loop/CELL.csv starts with a comment line, which csv.DictReader takes as the header.
+     - Kept, because the log must say that it is generated. The library guide says that the first line
+       is a comment.
+     - none

@@ -519,6 +519,115 @@ benches already; both apply to cells not built yet.
   plus its input drivers', divided by the cell's own mean. The sizing loop constrains the same figure.
   This catches inputs whose rails carry unequal gate capacitance, as a NAND2 beside a NOR2 can.
 
+Sizing loop
+-----------
+
+hirail/loop.py sizes one gate for the least worst arc delay at ss after extraction, inside the cell's
+width and the balance limit. `make loop CELL=drxor2p_1` runs it with a budget of 150 points (EVALS),
+seed 1 (SEED) and the machine's cores (JOBS). CI never runs it; CI rebuilds every cell from the widths
+in its sizing.toml, which is where the loop writes its choice.
+
+The parameters are groups of finger widths, listed in the [groups] table of cells/CELL/sizing.toml. The
+two rails' mirror devices always share a group: drbufp_1 has wn_y and wn_yn in one group and wp_y and
+wp_yn in the other, while each XOR key already sizes both rails. A group's parameter is the width of its
+first key, and its other keys keep their starting ratio to it, so drsdfp_1's eight groups (scan, clock,
+mux n and p, latch n and p, output n and p) each move several devices together. A register may have at
+most eight groups. Every point is snapped to the 0.01 um grid and kept at 0.42 um or more before it is
+drawn.
+
+Each point is drawn in a worker folder under build/loop/CELL/, which holds its own copy of the signoff
+configuration, and `signoff extract` runs in that folder. Two workers therefore never share a netlist,
+and the loop never touches build/extracted. Then one ngspice session per corner runs, the two side by
+side. At ss the session runs the cell's balance bench and then every arc at both edges, with a 0.0531 ns
+input ramp and 2.68 fF on each output (the kit's third tt index points). At tt it runs the balance bench
+alone. The bench circuit is the one signoff runs, and the arcs use the characteriser's commands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - use in the loop
+   * - worst arc delay at ss, over every arc and both edges
+     - objective
+   * - width in sites
+     - at most the starting cell's
+   * - balance spread_pct at tt and at ss
+     - at most the specification's 5% at each corner
+
+Nelder-Mead from scipy.optimize minimises the worst arc plus 1 ns for each percent of spread over the
+limit. A point that the generator refuses, that is wider than the starting cell, or whose simulation
+failed costs 10 ns. Before the first point the loop draws each group's widths up and down from the start,
+one grid step at a time and without simulating, and gives the range that the generator draws within the
+width limit as the optimiser's bounds. Both XOR gates start at the row limits (0.65 um nfets and
+0.84 um pfets), so without the bounds most of the first points were refusals. The first simplex steps
+15% of each group's start (at least 0.05 um) along the columns of a rotation that the seed draws. An
+axis-aligned simplex stalls where two arcs are equally slow, because the worst arc then improves only
+if two groups move together: on a surrogate with such a ridge it stopped 3.4% above the grid's minimum
+for every seed tried, where the rotated one reaches it. A round restarts from the best point with the
+first step and then with half of it, until the step is under a grid step, and rounds go on until one
+finds nothing better or the budget is spent. A call on a grid point already measured is answered from
+the log. Each worker evaluates one point at a time; the first simplex of a round is evaluated on all
+the workers side by side, and the optimiser's own calls one at a time.
+
+Loading the whole ss section of the kit's combined models took about 6 s of a 9 s ngspice session, so
+each worker writes a copy of the section's parameters with only the FET models that the netlists use
+(nfet_01v8 and pfet_01v8) and includes that instead. tests/test_loop.py runs one deck with both and
+finds the same figures to six digits.
+
+Every point goes into build/loop/CELL/points.csv with its parameters and widths, its status (ok,
+refused or failed) and the message behind it, the width in sites, both spreads, the worst arc and every
+arc, the widths read back from its own extracted netlist, and its time. A failed point has empty delays,
+never zero. At the end the loop writes the chosen widths into sizing.toml, keeping its comments and
+groups, and copies the log to doc/loop/CELL.csv, whose first line is a comment that names the run,
+with a summary in doc/loop/CELL.md.
+
+Runs: `make loop` for drbufp_1 and for drxor2p_1, side by side with JOBS=4 each on an 8-core machine,
+on the tree that commits their logs. Each started from the widths it had before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - widths, start to chosen (um)
+     - worst ss arc
+     - spread_pct tt / ss
+     - points
+   * - drbufp_1
+     - wn_y, wn_yn 0.52 to 0.45; wp_y, wp_yn 0.84 (the row limit)
+     - 62.5 to 61.7 ps (A>Y_N flush)
+     - 0.010% / 0.009% to 0.006% / 0.006%
+     - 25
+   * - drxor2p_1
+     - wp_a 0.84 to 0.71, wp_b 0.84 to 0.83; wn_a, wn_b 0.65 (the row limit)
+     - 120.1 ps (B_N>Y_N eval) to 116.3 ps (A_N>Y_N flush)
+     - 4.21% / 4.09% to 4.49% / 4.35%
+     - 130
+
+Both runs ended before the budget, when a whole round from the best point found nothing better. A
+simulated point took a median of 2.7 s (drbufp_1) and 5.6 s (drxor2p_1) with the two corners side by
+side. One point on one core (taskset to a single core, the two sessions one after the other) took 3.2
+to 3.6 s for drbufp_1 and 8.2 to 8.8 s for drxor2p_1, extraction included.
+
+In both cells the worst arc trades an evaluation edge against a flush edge. drbufp_1 flushes through
+its pfet, already at the row limit, so narrower nfets take drain capacitance off the outputs and speed
+the flush until the evaluation edge through them is as slow. In drxor2p_1 the B evaluation edge, through
+two nfets in series, was the worst at the start, and the A-stage pfets' drains load the outputs it pulls
+down. Narrower A-stage pfets speed it until the flush edge through those pfets is as slow: at the chosen
+point the B evaluation arcs read 116.0 to 116.3 ps and the A flush arcs 114.0 to 116.3 ps. The spread
+rose by 0.28% at tt and stays under the limit.
+
+The loop's figures were compared with a second simulation at one point each. At the starting widths its
+spreads equal the balance benches' figures that signoff printed for those widths in CI at commit
+8a55eb4, to the digits shown (drxor2p_1 4.207% and 4.086% against 4.21% and 4.09%, drbufp_1 0.010% and
+0.009% against the same), and its worst drxor2p_1 arc, 120.1 ps, is within 0.1 ps of the 120.0 ps
+that the same CI run gave at that point. tests/test_loop.py compares every arc of drxor2p_1 at its
+committed widths with the committed ss Liberty, interpolated to the loop's slew and load, within 4%;
+its evaluation and flush edges differ by 8% or more, so a swapped edge fails.
+
+drbufn_1, drxor2n_1 and drsdfp_1 keep their starting widths, and each has a brief:loop row on
+signoff/pending. drxor2n_1 waits for the redraw that brings its balance under the limit, and the loop
+measures the arcs of gates only, so a register's clock-to-output arcs are not wired into it yet.
+
 Proof block
 -----------
 

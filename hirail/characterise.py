@@ -135,10 +135,8 @@ def pwl(points) -> str:
     return " ".join(f"{t * 1e-9:.9g} {v:.6g}" for t, v in points)
 
 
-def deck(job: Job) -> tuple:
-    """The ngspice deck for a job, and the measurements it must print."""
-    spec, corner, vdd = job.cell, job.corner, job.corner.vdd
-    slews, loads = SLEWS[corner.name], spec.loads(corner.name)
+def netlist_lines(spec, corner: Corner, netlist: Path, title: str) -> list:
+    """The title, models and the cell with a source on each input and a capacitor on each output."""
     nodes = []
     for port in spec.ports:
         if port in spec.inputs:
@@ -150,55 +148,71 @@ def deck(job: Job) -> tuple:
         else:
             nodes.append("0")
     lines = [
-        f"* hirail characterisation of {spec.name} at {corner.name}, input {job.pin}",
+        title,
         f".lib {models()} {corner.process}",
-        f".include {job.netlist}",
+        f".include {netlist}",
         f".temp {corner.temp}",
         ".option klu",
         f"x0 {' '.join(nodes)} {spec.name}",
-        f"vp p 0 {vdd}",
+        f"vp p 0 {corner.vdd}",
     ]
     lines += [f"vi_{port} i_{port} 0 pwl(0 0 1n 0)" for port in spec.inputs]
     lines += [f"c_{port} o_{port} 0 1f" for port in spec.outputs]
+    return lines
 
-    control = [".control", "set num_threads=1"]
-    expected = []
+
+def arc_commands(spec, corner: Corner, pin: str, pin_arcs: list, slews, loads, first: int = 0) -> tuple:
+    """Control lines that run each arc of one pin over the given slews and loads, both edges, and the
+    names of the measurements they print. Arcs are numbered from first."""
+    vdd = corner.vdd
+    control, expected = [], []
     flushed, evaluated = spec.precharge * vdd, (1 - spec.precharge) * vdd
-    for number, arc in enumerate(job.arcs):
+    for number, arc in enumerate(pin_arcs, first):
         side = dict(arc.state)
         output_edges = output_edge_names(arc)
         for row, slew in enumerate(slews):
             for column, load in enumerate(loads):
-                ramp, first, finish, step = window(corner, slew, load)
+                ramp, begin_ramp, finish, step = window(corner, slew, load)
                 end = finish + 0.1
                 for edge in (0, 1):
                     for port in spec.inputs:
-                        if port == job.pin:
+                        if port == pin:
                             start, stop = (flushed, evaluated) if edge == 0 else (evaluated, flushed)
-                            points = [(0, start), (first, start), (first + ramp, stop), (end, stop)]
+                            points = [(0, start), (begin_ramp, start), (begin_ramp + ramp, stop), (end, stop)]
                         else:
                             points = [(0, side[port] * vdd), (end, side[port] * vdd)]
                         control.append(f"alter @vi_{port}[pwl] = [ {pwl(points)} ]")
                     control += [f"alter c_{port} = {load * 1e-12:.6g}" for port in spec.outputs]
                     control.append(f"tran 10p {end:.6g}n 0 {step}p")
                     prefix = f"m{number}_{row}_{column}_{edge}"
-                    node_in, node_out = f"v(i_{job.pin})", f"v(o_{arc.output})"
+                    node_in, node_out = f"v(i_{pin})", f"v(o_{arc.output})"
                     input_edge = ("rise", "fall")[edge] if spec.precharge == 0 else ("fall", "rise")[edge]
                     output_edge = output_edges[edge]
                     first_level, last_level = (SLEW_HIGH, SLEW_LOW) if output_edge == "fall" else (SLEW_LOW, SLEW_HIGH)
-                    begin = first - 0.05
+                    begin = begin_ramp - 0.05
                     control += [
                         f"meas tran {prefix}_d trig {node_in} val={DELAY_THRESHOLD * vdd:.6g} {input_edge}=1 "
                         f"targ {node_out} val={DELAY_THRESHOLD * vdd:.6g} {output_edge}=1",
                         f"meas tran {prefix}_s trig {node_out} val={first_level * vdd:.6g} {output_edge}=1 "
                         f"targ {node_out} val={last_level * vdd:.6g} {output_edge}=1",
                         f"meas tran {prefix}_e integ i(vp) from={begin:.6g}n to={finish:.6g}n",
-                        f"meas tran {prefix}_q integ i(vi_{job.pin}) from={begin:.6g}n to={finish:.6g}n",
+                        f"meas tran {prefix}_q integ i(vi_{pin}) from={begin:.6g}n to={finish:.6g}n",
                         f"meas tran {prefix}_a find {node_out} at={begin:.6g}n",
                         f"meas tran {prefix}_v find {node_out} at={finish:.6g}n",
                         "destroy all",
                     ]
                     expected += [f"{prefix}_{kind}" for kind in "dseqav"]
+    return control, expected
+
+
+def deck(job: Job) -> tuple:
+    """The ngspice deck for a job, and the measurements it must print."""
+    spec, corner, vdd = job.cell, job.corner, job.corner.vdd
+    lines = netlist_lines(spec, corner, job.netlist,
+                          f"* hirail characterisation of {spec.name} at {corner.name}, input {job.pin}")
+    control = [".control", "set num_threads=1"]
+    commands, expected = arc_commands(spec, corner, job.pin, job.arcs, SLEWS[corner.name], spec.loads(corner.name))
+    control += commands
     if job.leakage:
         for number, state in enumerate(legal_states(spec)):
             for port in spec.inputs:
@@ -240,25 +254,30 @@ def parse(text: str, expected: list, source: str) -> dict:
     return values
 
 
-def run(job: Job, ngspice="ngspice") -> dict:
-    job.folder.mkdir(parents=True, exist_ok=True)
-    text, expected = deck(job)
-    (job.folder / "deck.sp").write_text(text)
-    (job.folder / ".spiceinit").write_text("set num_threads=1\n")
+def run_deck(folder: Path, text: str, expected: list, name: str, ngspice="ngspice", timeout=TIMEOUT_S) -> dict:
+    """Runs a deck in batch mode in its own folder and returns the measurements it must print."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     try:
-        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=job.folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
+        done = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
     except FileNotFoundError:
-        raise CharacterisationError(f"{job.name}: {ngspice} not found") from None
+        raise CharacterisationError(f"{name}: {ngspice} not found") from None
     except subprocess.TimeoutExpired:
-        raise CharacterisationError(f"{job.name}: ngspice ran past {TIMEOUT_S} s") from None
+        raise CharacterisationError(f"{name}: ngspice ran past {timeout} s") from None
     output = done.stdout + "\n" + done.stderr
-    (job.folder / "ngspice.out").write_text(output)
+    (folder / "ngspice.out").write_text(output)
     if done.returncode != 0:
-        raise CharacterisationError(f"{job.name}: ngspice exited with {done.returncode}")
+        raise CharacterisationError(f"{name}: ngspice exited with {done.returncode}")
     if not done.stdout.strip():
-        raise CharacterisationError(f"{job.name}: ngspice printed nothing")
-    return parse(output, expected, job.name)
+        raise CharacterisationError(f"{name}: ngspice printed nothing")
+    return parse(output, expected, name)
+
+
+def run(job: Job, ngspice="ngspice") -> dict:
+    text, expected = deck(job)
+    return run_deck(job.folder, text, expected, job.name, ngspice)
 
 
 # tables

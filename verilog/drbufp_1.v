@@ -7,7 +7,7 @@ module drbufp_1 (A, A_N, Y, Y_N);
     assign Y = ~A_N;
     assign Y_N = ~A;
     specify
-        (A -=> Y_N) = (0.0546, 0.0427);
-        (A_N -=> Y) = (0.0546, 0.0427);
+        (A -=> Y_N) = (0.0540, 0.0456);
+        (A_N -=> Y) = (0.0540, 0.0456);
     endspecify
 endmodule

@@ -14,6 +14,14 @@ On a fresh machine, from the repository's root:
 Both commands install the Python packages they need (`requirements.txt`) on first use. All outputs go
 under `build/`. The characterisation runs one ngspice process per core; set `HIRAIL_JOBS` to use fewer.
 
+The sizing loop runs outside CI, one cell at a time:
+
+    make loop CELL=drxor2p_1 EVALS=150 SEED=1 JOBS=8
+
+It draws, extracts and simulates the cell at each point it tries, under `build/loop/CELL/`, and writes
+the chosen widths to `cells/CELL/sizing.toml` and its log to `doc/loop/`. The library guide's Sizing loop
+section describes it. After a loop run, `make` rebuilds the views from the new widths.
+
 ## What the project needs
 
 | tool | use |
@@ -39,7 +47,7 @@ not built yet.
 | drsdfp_1 | scan register pair: Q = D, or SI when SE, at CLK rise; Q = Q_N = 0 after a flush or a scanned flush | 57 sites | drawn and characterised |
 
 Each has an energy-balance bench (balance_CELL). What signoff passes for each cell, and everything
-still open (the rest of the planned library, the sizing loop and any figure not met),
+still open (the rest of the planned library, the cells the loop has not sized and any figure not met),
 is on `signoff/pending` and in the library guide, doc/library.rst.
 
 ## Proof block
@@ -71,11 +79,11 @@ cycles, and compares the outputs with the cycle model in block/model.py.
 
 | folder | contents |
 |---|---|
-| hirail/ | rule table, PCells, row template, floorplan drawer, cell generators, characteriser, view writers, build steps |
-| cells/CELL/ | the hand-written CDL schematic (widths as named parameters) and sizing.toml |
+| hirail/ | rule table, PCells, row template, floorplan drawer, cell generators, characteriser, view writers, build steps, sizing loop |
+| cells/CELL/ | the CDL schematic (widths as named parameters) and sizing.toml (widths and the loop's groups) |
 | cells/polarity.toml | the flush polarity of every pin, read by the polarity checker |
 | signoff/ | hirail.toml, the locked hirail.limits.toml and pending |
 | lef/, lib/, verilog/ | committed views, equal to the ones the build writes |
-| doc/ | library guide, design review, CI times |
+| doc/ | library guide, design review, CI times, sizing loop logs |
 | block/ | drfl_pipe4: netlist, constraints, ORFS configuration, pair placement and dont_touch scripts, and the cycle model |
 | tests/ | pytest tests; tests/cases/ holds our own inputs, tests/faults/ the planted-bug patches |
