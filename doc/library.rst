@@ -125,12 +125,12 @@ break is 0.68 um wide, which leaves room for A_N's riser between the pfet contac
      - pbn
      - pbn, then pb past the A stage
 
-A_N's strap stops 0.3 um inside A's pads. With both straps across the full stage the router reached A
-by running met1 out of the strap's end towards the B pad, and the proof block's detailed routing stalled
-at 16 violations, A shorted to B beside the B pad in each XOR. With the shorter strap it routed clean. The strap heights differ between the
-gates so that a via1 with its met1 pad fits on the middle of either strap, and every output vertical has
-an hd met1 track free above it for the router's mcon. The B pads sit 0.1 um inside their columns, so that
-their li1 covers an li1 track.
+A_N's strap stops 0.3 um inside A's pads. With both straps across the full stage the router reached A by
+running met1 out of the strap's end towards the B pad, and the proof block's detailed routing stalled at
+16 violations, A shorted to B beside the B pad in each XOR. With the shorter strap it routed clean. The
+strap heights differ between the gates so that a via1 with its met1 pad fits on the middle of either
+strap, and every output vertical has an hd met1 track free above it for the router's mcon. The B pads sit
+0.1 um inside their columns, so that their li1 covers an li1 track.
 
 An earlier layout restored nb through pb to save a diffusion break. Its review (R1 in the design
 review) showed the P gate's B precharge arc 56% slower at ss, so the plan's restoring devices were kept.
@@ -351,8 +351,9 @@ judge:
 * spread_with_drivers_pct, the cell's charge plus its drivers', divided by the cell's own mean charge.
   The drivers' charge depends on the data when the two rails of an input carry unequal capacitance.
 
-Run: signoff sim of each bench at tt and ss, for the XORs in CI at commit 8a55eb4 (the balanced
-floorplans) and for the other cells on the netlists of the landing that added the benches.
+Run: the balance benches in `signoff run`, in CI at commit b7e7f9f, with drbufp_1 and drxor2p_1 at the
+widths the sizing loop chose. drbufn_1 and drxor2n_1 are drawn as before, but their benches' drivers
+and loads are the resized drbufp_1.
 
 .. list-table::
    :header-rows: 1
@@ -364,29 +365,32 @@ floorplans) and for the other cells on the netlists of the landing that added th
      - cell alone ss
      - charge per cycle tt
    * - drxor2p_1
-     - 4.21%
-     - 4.09%
-     - 1.81%
-     - 1.77%
-     - 22.4 fC
+     - 4.49%
+     - 4.35%
+     - 2.01%
+     - 1.95%
+     - 21.7 fC
    * - drxor2n_1
-     - 5.18%
-     - 5.14%
-     - 5.18%
-     - 5.14%
-     - 21.6 fC
+     - 5.21%
+     - 5.17%
+     - 5.21%
+     - 5.17%
+     - 21.4 fC
    * - drbufp_1
-     - 0.010%
-     - 0.009%
-     - 0.010%
-     - 0.004%
-     - 10.3 fC
-   * - drbufn_1
-     - 0.037%
-     - 0.003%
-     - 0.031%
+     - 0.006%
+     - 0.006%
      - 0.001%
-     - 10.4 fC
+     - 0.001%
+     - 10.2 fC
+   * - drbufn_1
+     - 0.017%
+     - 0.012%
+     - 0.013%
+     - 0.008%
+     - 10.2 fC
+
+Before the loop resized them, drxor2p_1 read 4.21% and 4.09% (cell alone 1.81% and 1.77%) and
+drxor2n_1 5.18% and 5.14% (CI at commit 8a55eb4).
 
 Rail pairs of the XOR
 ~~~~~~~~~~~~~~~~~~~~~
@@ -396,7 +400,8 @@ The same bench on the schematic netlist gives 0.05% for drxor2p_1, so what the X
 of every DR cell, each rail's total wiring capacitance (every Cw capacitor on the net, to supplies and to
 other nets) and their mismatch, worst first. `make test` prints it. The pairs are the pins (A and A_N,
 B and B_N, Y and Y_N) and the inner nets (nb and nbn, pb and pbn in the XORs, each latch node with its
-partner in the register). Run: CI at commit 8a55eb4, which landed the layouts below.
+partner in the register). Run: CI at commit b7e7f9f, with drxor2p_1 at the loop's widths; drxor2n_1's
+figures are those of CI at commit 8a55eb4, which landed the layouts below.
 
 .. list-table::
    :header-rows: 1
@@ -407,17 +412,17 @@ partner in the register). Run: CI at commit 8a55eb4, which landed the layouts be
      - drxor2n_1 (fF)
      - mismatch
    * - A / A_N
-     - 1.267 / 1.094
-     - 14.6%
+     - 1.296 / 1.103
+     - 16.1%
      - 1.224 / 1.151
      - 6.1%
    * - B / B_N
-     - 0.393 / 0.388
+     - 0.394 / 0.389
      - 1.2%
      - 0.399 / 0.403
      - 1.0%
    * - Y / Y_N
-     - 0.422 / 0.423
+     - 0.417 / 0.418
      - 0.2%
      - 0.421 / 0.415
      - 1.4%
@@ -427,8 +432,8 @@ partner in the register). Run: CI at commit 8a55eb4, which landed the layouts be
      - 0.586 / 0.678
      - 14.6%
    * - pb / pbn
-     - 0.731 / 0.749
-     - 2.4%
+     - 0.678 / 0.697
+     - 2.8%
      - 1.467 / 1.495
      - 1.8%
 
@@ -459,22 +464,31 @@ the Liberty pins of drxor2p_1 within 1.7%.
      - drxor2p_1
      - drxor2n_1
    * - spread_pct tt / ss
-     - 4.21% / 4.09%
-     - 5.18% / 5.14%
+     - 4.49% / 4.35% (4.21% / 4.09%)
+     - 5.21% / 5.17% (5.18% / 5.14%)
    * - cell alone tt / ss
-     - 1.81% / 1.77%
-     - 5.18% / 5.14%
+     - 2.01% / 1.95% (1.81% / 1.77%)
+     - 5.21% / 5.17% (5.18% / 5.14%)
    * - Liberty A / A_N, tt
-     - 4.785 / 4.704 fF (1.7%)
+     - 4.505 / 4.400 fF, 2.4% (4.785 / 4.704 fF, 1.7%)
      - 4.461 / 4.310 fF (3.4%)
    * - worst ss arc at 0.0531 ns and 2.68 fF
-     - 120.0 ps (119.3 ps before)
-     - 206.7 ps (204.0 ps before)
+     - 116.3 ps (120.0 ps)
+     - 206.7 ps
+
+Run: CI at commit b7e7f9f, where the sizing loop had resized drxor2p_1 (0.71 um A-stage pfets, 0.83 um
+B-stage pfets) and drbufp_1, which drives drxor2n_1's bench. The worst drxor2p_1 arc is the loop's
+(doc/loop/drxor2p_1.md). Figures in brackets are from CI at commit 8a55eb4, before the loop.
 
 drxor2p_1 meets the specification's 5% at both corners. drxor2n_1 misses it by 0.2% and stays on
-signoff/pending, and so do the A and A_N wiring figures of both gates and drxor2n_1's Liberty pair.
+signoff/pending, and so do the A and A_N wiring figures of both gates and both gates' Liberty pairs.
+With narrower A-stage pfets, A and A_N of drxor2p_1 differ more in pin capacitance, by 0.105 fF (2.4%)
+where 0.84 um pfets gave 0.081 fF (1.7%). The loop does not constrain pin capacitance, and the cause was
+not traced further.
+
 Most of drxor2n_1's spread comes from pb and pbn: pbn couples 0.53 fF to VPWR against 0.28 fF on pb,
-and A_N couples 0.23 fF to pb against 0.06 fF to pbn. The cell-alone spread of drxor2p_1 fell from 6.9% to 1.8%.
+and A_N couples 0.23 fF to pb against 0.06 fF to pbn. With these floorplans the cell-alone spread of
+drxor2p_1 fell from 6.9% to 1.8%, and it is 2.0% at the loop's widths.
 
 The register drsdfp_1 has a bench of its own form, balance_drsdfp_1. An ideal clock with 50 ps edges runs
 throughout, with a 2 ns period and a 0.5 ns high phase, and each cycle is two periods. The driver inputs
@@ -558,7 +572,7 @@ Nelder-Mead from scipy.optimize minimises the worst arc plus 1 ns for each perce
 limit. A point that the generator refuses, that is wider than the starting cell, or whose simulation
 failed costs 10 ns. Before the first point the loop draws each group's widths up and down from the start,
 one grid step at a time and without simulating, and gives the range that the generator draws within the
-width limit as the optimiser's bounds. Both XOR gates start at the row limits (0.65 um nfets and
+width limit as the optimiser's bounds. Both XOR gates started at the row limits (0.65 um nfets and
 0.84 um pfets), so without the bounds most of the first points were refusals. The first simplex steps
 15% of each group's start (at least 0.05 um) along the columns of a rotation that the seed draws. An
 axis-aligned simplex stalls where two arcs are equally slow, because the worst arc then improves only
@@ -570,9 +584,9 @@ the log. Each worker evaluates one point at a time; the first simplex of a round
 the workers side by side, and the optimiser's own calls one at a time.
 
 Loading the whole ss section of the kit's combined models took about 6 s of a 9 s ngspice session, so
-each worker writes a copy of the section's parameters with only the FET models that the netlists use
-(nfet_01v8 and pfet_01v8) and includes that instead. tests/test_loop.py runs one deck with both and
-finds the same figures to six digits.
+the loop writes, once a run and corner, a copy of the section's parameters with only the FET models that
+the netlists use (nfet_01v8 and pfet_01v8) under build/loop/CELL/models, and its sessions include that
+instead. tests/test_loop.py runs one deck with both and finds the same figures to six digits.
 
 Every point goes into build/loop/CELL/points.csv with its parameters and widths, its status (ok,
 refused or failed) and the message behind it, the width in sites, both spreads, the worst arc and every
@@ -582,7 +596,8 @@ groups, and copies the log to doc/loop/CELL.csv, whose first line is a comment t
 with a summary in doc/loop/CELL.md.
 
 Runs: `make loop` for drbufp_1 and for drxor2p_1, side by side with JOBS=4 each on an 8-core machine,
-on the tree that commits their logs. Each started from the widths it had before.
+before commit b7e7f9f, which commits their logs. The loop's code changed after the runs only in how it
+starts ngspice, with the same decks. Each run started from the widths its cell had before.
 
 .. list-table::
    :header-rows: 1
@@ -617,12 +632,13 @@ point the B evaluation arcs read 116.0 to 116.3 ps and the A flush arcs 114.0 to
 rose by 0.28% at tt and stays under the limit.
 
 The loop's figures were compared with a second simulation at one point each. At the starting widths its
-spreads equal the balance benches' figures that signoff printed for those widths in CI at commit
-8a55eb4, to the digits shown (drxor2p_1 4.207% and 4.086% against 4.21% and 4.09%, drbufp_1 0.010% and
-0.009% against the same), and its worst drxor2p_1 arc, 120.1 ps, is within 0.1 ps of the 120.0 ps
-that the same CI run gave at that point. tests/test_loop.py compares every arc of drxor2p_1 at its
-committed widths with the committed ss Liberty, interpolated to the loop's slew and load, within 4%;
-its evaluation and flush edges differ by 8% or more, so a swapped edge fails.
+spreads equal the balance benches' figures that signoff printed for those widths, to the digits shown:
+drxor2p_1 4.207% and 4.086% against 4.21% and 4.09% (CI at commit 8a55eb4), and drbufp_1 0.010% and
+0.009% against the same (signoff on the netlists of commit 1bd0914, which added the benches). Its worst
+drxor2p_1 arc, 120.1 ps, is within 0.1 ps of the 120.0 ps that CI at commit 8a55eb4 gave at that point.
+tests/test_loop.py compares every arc of drxor2p_1 at its committed widths with the committed ss Liberty,
+interpolated to the loop's slew and load, within 4%; its evaluation and flush edges differ by 8% or more,
+so a swapped edge fails.
 
 drbufn_1, drxor2n_1 and drsdfp_1 keep their starting widths, and each has a brief:loop row on
 signoff/pending. drxor2n_1 waits for the redraw that brings its balance under the limit, and the loop
@@ -745,8 +761,9 @@ strap 0.3 um shorter it routed clean in three iterations, in 54 s against 240 s 
 violation). The rest of the table is from the earlier run.
 
 At ss the pair's setup time (0.61 ns) and clock to output (0.61 ns) take most of the 2.0 ns period.
-block/sta_ss.tcl reads the routed netlist and the flow's SPEF with the kit's and our ss Liberty, and is
-run by hand: the flow's own reports are at tt, the only corner of the platform.
+block/sta_ss.tcl reads the routed netlist and the flow's SPEF with the kit's and our ss Liberty. It is
+not part of `make block` or CI, because the flow's own reports are at tt, the only corner of the
+platform.
 
 Pipeline bench
 ~~~~~~~~~~~~~~

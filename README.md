@@ -40,9 +40,9 @@ not built yet.
 
 | cell | function | width | status |
 |---|---|---|---|
-| drxor2p_1 | Y = A xor B, inputs precharge to 0, outputs to 1 | 12 sites | drawn and characterised |
+| drxor2p_1 | Y = A xor B, inputs precharge to 0, outputs to 1 | 12 sites | drawn, sized by the loop and characterised |
 | drxor2n_1 | Y = A xor B, inputs precharge to 1, outputs to 0 | 12 sites | drawn and characterised |
-| drbufp_1 | Y = A, inputs precharge to 0, outputs to 1 | 4 sites | drawn and characterised |
+| drbufp_1 | Y = A, inputs precharge to 0, outputs to 1 | 4 sites | drawn, sized by the loop and characterised |
 | drbufn_1 | Y = A, inputs precharge to 1, outputs to 0 | 4 sites | drawn and characterised |
 | drsdfp_1 | scan register pair: Q = D, or SI when SE, at CLK rise; Q = Q_N = 0 after a flush or a scanned flush | 57 sites | drawn and characterised |
 

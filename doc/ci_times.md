@@ -53,3 +53,9 @@ floorplans of 8a55eb4 removed that pad: detailed routing then took 54 s and glob
 
 At 8a55eb4 CI took 2,380 s in all: install 3 s, build 1,483 s (characterisation 1,474 s for the same
 6,300 transients), test 894 s.
+
+At b7e7f9f, which added the sizing loop and resized drbufp_1 and drxor2p_1, CI took 1,884 s in all:
+install 3 s, build 1,194 s (characterisation 1,187 s for the same 6,300 transients) and test 687 s. In
+the test step the block's flow took about 147 s (detailed routing 49 s), pytest 88 s with the loop's 42
+tests, and signoff's slowest checks were arcs (396 s) and spec (365 s), side by side, then logic (67 s)
+and faults (52 s, the two objective-sign faults included). CI does not run the loop itself.
