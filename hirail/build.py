@@ -36,15 +36,26 @@ def gate_areas(spec, text: str) -> dict:
     return areas
 
 
-def build_cells(names, out: Path):
+def boundary_width(drawing) -> int:
+    return drawing.cell.bbox_per_layer(drawing.layout.layer(*layers.BOUNDARY)).width()
+
+
+def write_cell(spec, out: Path, widths=None) -> tuple:
+    """Writes the cell's GDS to out/gds and its filled schematic to out/cdl; returns the drawing and the
+    schematic's text."""
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "cdl").mkdir(parents=True, exist_ok=True)
+    drawing, used = drawn(spec, widths)
+    drawing.layout.write(str(out / "gds" / f"{spec.name}.gds"))
+    text = filled_schematic(spec, used)
+    (out / "cdl" / f"{spec.name}.cdl").write_text(text)
+    return drawing, text
+
+
+def build_cells(names, out: Path):
     for name in names:
-        spec = ALL_CELLS[name]
-        drawing, widths = drawn(spec)
-        drawing.layout.write(str(out / "gds" / f"{name}.gds"))
-        (out / "cdl" / f"{name}.cdl").write_text(filled_schematic(spec, widths))
-        width = drawing.cell.bbox_per_layer(drawing.layout.layer(*layers.BOUNDARY)).width()
+        drawing, _ = write_cell(ALL_CELLS[name], out)
+        width = boundary_width(drawing)
         print(f"cells: {name} drawn, {width / 1000:.2f} um wide ({width // template.SITE} sites)")
 
 
@@ -57,7 +68,7 @@ def build_lef(names, out: Path):
         directions.update({pin: "OUTPUT" for pin in spec.outputs})
         directions.update({pin: "INOUT" for pin in ("VPWR", "VGND", "VPB", "VNB")})
         text = lef.write(drawing, directions, gate_areas(spec, filled_schematic(spec, widths)),
-                         drawing.cell.bbox_per_layer(drawing.layout.layer(*layers.BOUNDARY)).width())
+                         boundary_width(drawing))
         (out / "lef" / f"{name}.lef").write_text(text)
         print(f"lef: {name}")
 

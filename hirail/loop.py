@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize
 
-from hirail import balance, build, characterise, layers, schematic, sizing, template
+from hirail import balance, build, characterise, schematic, sizing, template
 from hirail import rules as r
 from hirail.library import ALL_CELLS, CELLS, ROOT
 from hirail.pcells import LayoutError
@@ -347,14 +347,8 @@ class Worker:
         self.ready = True
 
     def draw(self, spec, widths):
-        drawing, used = build.drawn(spec, widths)
-        for kind in ("gds", "cdl"):
-            (self.folder / "build" / kind).mkdir(parents=True, exist_ok=True)
-        drawing.layout.write(str(self.folder / "build" / "gds" / f"{spec.name}.gds"))
-        text = build.filled_schematic(spec, used)
-        (self.folder / "build" / "cdl" / f"{spec.name}.cdl").write_text(text)
-        width = drawing.cell.bbox_per_layer(drawing.layout.layer(*layers.BOUNDARY)).width()
-        return width // template.SITE, text
+        drawing, text = build.write_cell(spec, self.folder / "build", widths)
+        return build.boundary_width(drawing) // template.SITE, text
 
     def extract(self, names: list):
         for name in names:
@@ -662,7 +656,7 @@ def evaluate_all(workers: list, batch: list, limits: Limits) -> list:
 
 def sites_of(spec, widths: dict) -> int:
     drawing, _ = build.drawn(spec, widths)
-    return drawing.cell.bbox_per_layer(drawing.layout.layer(*layers.BOUNDARY)).width() // template.SITE
+    return build.boundary_width(drawing) // template.SITE
 
 
 def run(name: str, evals: int, seed: int, jobs: int, settings: Settings = None, report=print) -> int:
