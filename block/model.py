@@ -99,6 +99,10 @@ class Pipe4:
 
     def stage(self):
         """z[i] from the pairs as they are now, None where a never-written pair feeds it."""
+        return self.stages()[2]
+
+    def stages(self):
+        """x, y and z from the pairs as they are now, None where a never-written pair feeds a bit."""
         x = []
         for bit in BITS:
             data, operand = self.state[DATA[bit]], self.state[OPERAND[bit]]
@@ -111,7 +115,8 @@ class Pipe4:
                 y.append(None)
             else:
                 y.append(xor_n(x[bit], x[bit + 1]))
-        return [None if rails is None else buf_p(rails) for rails in y]
+        z = [None if rails is None else buf_p(rails) for rails in y]
+        return x, y, z
 
     def step(self, d, d_n, k, k_n, se, si, si_n):
         d, d_n = check_word("d", d), check_word("d_n", d_n)

@@ -781,7 +781,9 @@ signoff supplies, and each rail's total capacitance from the flow's SPEF as a ca
 the SDC's 5 fF on each output. The clock tree stays out, and every CLK pin takes an ideal clock with a
 2.0 ns period and 50 ps edges. Inputs change at the start of each cycle and the clock rises 1.0 ns later.
 Outputs are sampled 1.5 ns after each edge and read as 1 above 80% of VDD, as 0 below 20%, and as a
-mismatch between. The deck states a 50 ps maximum step and writes the outputs on a 0.5 ns grid.
+mismatch between. The deck states a 50 ps maximum step and writes the outputs on a 0.5 ns grid. It
+sets num_threads to 1, because ngspice otherwise runs the BSIM4 devices on two OpenMP threads and a
+corner would take more than its one core.
 
 .. list-table::
    :header-rows: 1
@@ -816,6 +818,185 @@ cycles and 17 scan cycles. signoff sim of the same bench on the block routed at 
 same figures and the same tt waveform, with the two corners side by side in 4 min 52 s, about 3 s of
 simulation per 2 ns cycle at ss. Sampled at the clock edge instead, those waveforms gave 260
 mismatches, since every output still holds the previous cycle's value there.
+
+Leakage per bit
+~~~~~~~~~~~~~~~
+
+The same run also measures how much the block's supply charge depends on the data, which is what a
+power trace of the block would show. vvpwr feeds VPWR and VPB of our 24 instances and nothing else,
+since the clock tree is left out and the clock and the inputs have their own sources. The deck writes
+i(vvpwr) at every time point of the transient with 12 digits, before linearize, and the bench
+integrates it by trapezoids over one window a cycle. Each window starts 0.9 ns into its cycle, 0.1 ns
+before the clock starts to rise, and ends at the same point of the next cycle, so the windows join and
+every clock edge falls inside one. The windows start there because that is where the block is at rest
+at both corners. At ss the flush takes about 1.7 ns to reach z, which is past the next input change.
+With windows from one input change to the next, part of each vector's precharge charge landed in the
+next vector's window, and the fit at ss explained 98.1% instead of 99.997%.
+
+We fit evaluation and flush cycles as pairs, an evaluation with the flush after it, because one vector
+moves charge in both. In the evaluation the data and operand pairs raise one output rail each and the N
+gates raise one rail each. In the flush the P rails that fell (x and z) are charged again and the output
+pairs take z. A flush window ends 0.9 ns into the next cycle and so holds that cycle's input change,
+about 120 fC at tt that hardly depends on the data. The run's last cycle has no input change after it, so the
+last pair is left out and 31 of the compare leg's 32 pairs are fitted.
+
+Each pair's charge is fitted by least squares to a constant and one column per bit, which is the true
+rail of the pair (0 or 1) as block/model.py gives it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - columns
+     - rails
+     - taken after
+   * - d0 to d3, k0 to k3
+     - Q of rd0 to rd3 and rk0 to rk3
+     - the evaluation edge
+   * - x0 to x3, y0 to y3, z0 to z3
+     - Y of the P XORs, the N stage and the P buffers
+     - the evaluation edge
+   * - q0 to q3
+     - Q of ro0 to ro3 (q[0] to q[3])
+     - the flush edge
+
+A coefficient is the extra charge in fC of a pair when its bit is 1 instead of 0. The columns are taken
+in this order. A column that never changes over the pairs is left out, since the constant takes it. A
+column equal to an earlier one in every pair is merged into it, and the merged column carries both names
+(y0/z0/q0) and the sum of their coefficients. Any other column that is a linear combination of the
+constant and the columns before it is left out. The bench prints a line for each merge and each column
+left out. In this run z is y through a P buffer and q takes z, and y3 is x3 through the N buffer, so four
+groups merge (x3/y3/z3/q3, y0/z0/q0, y1/z1/q1 and y2/z2/q2) and 15 bits and the constant are fitted.
+The fit fails when there are no more pairs than unknowns, or when every pair draws the same charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - charge_mean_fc
+     - mean charge of a fitted cycle (half the mean pair)
+   * - charge_sd_fc
+     - standard deviation of the pair charge over the fitted pairs
+   * - fit_pairs, fit_bits
+     - pairs fitted, and columns left after merging
+   * - fit_share, fit_share_adjusted
+     - share of the pair charge's variance that the fit explains, and the same corrected for the 16
+       unknowns (noise alone would give a fit_share of about 15/30)
+   * - leak_fc_per_bit_NAME
+     - the coefficient of each column, with / written as _
+   * - leak_max_fc_per_bit, leak_max_bit, leak_max_error_fc_per_bit
+     - the largest coefficient's magnitude, its column and its standard error
+
+signoff keeps numbers only, so leak_max_bit reads as none in its figures and the column's name stays in
+the bench's log. The bench also writes each cycle's charge to pipeline_charge.txt in its folder, and
+`python3 -m hirail.pipeline --charges FILE` fits such a file again without simulating.
+
+The charge is checked in tests/test_pipeline.py against a trapezoid sum of a small current file
+worked out in the test, with a window boundary between samples and a current into the source. The fit
+is checked with charges made up from known coefficients, which it returns. The coefficients of the tt run
+below are also compared with (C1 - C2) x VDD of their rails from the routed block's rail pair table,
+where C1 is the rail that a 1 charges. The eight data and operand bits and the three y/z/q groups come
+within 15% of it, so the figures are in fC per bit with the right sign.
+
+Run: the bench's command with signoff's tt and ss settings, side by side and one ngspice thread each,
+on the routed block of the build at commit 9a48be3. Both corners gave 0 mismatches. tt took 142 s and ss
+137 s, and signoff sim at tt gave the same figures in 3 min 10 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - pairs fitted
+     - 31
+     - 31
+   * - mean charge per cycle
+     - 1104.89 fC
+     - 991.31 fC
+   * - standard deviation of the pair charge
+     - 20.53 fC
+     - 18.10 fC
+   * - share explained (adjusted)
+     - 0.99998 (0.99995)
+     - 0.99997 (0.99993)
+   * - largest coefficient
+     - -14.47 fC (y2/z2/q2), standard error 0.08 fC
+     - -12.73 fC (y2/z2/q2), standard error 0.09 fC
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - tt (fC)
+     - (C1 - C2) x 1.8 V (fC)
+     - ss (fC)
+   * - d0
+     - -4.90
+     - -5.11
+     - -4.52
+   * - d1
+     - -11.30
+     - -11.47
+     - -9.98
+   * - d2
+     - -9.75
+     - -9.88
+     - -8.60
+   * - d3
+     - -6.98
+     - -7.40
+     - -6.08
+   * - k0
+     - -9.27
+     - -9.49
+     - -8.23
+   * - k1
+     - -12.70
+     - -14.15
+     - -11.26
+   * - k2
+     - -9.68
+     - -10.40
+     - -8.45
+   * - k3
+     - -7.22
+     - -7.85
+     - -6.06
+   * - x0
+     - 0.69
+     - 0.88
+     - 0.70
+   * - x1
+     - -2.03
+     - -1.67
+     - -1.89
+   * - x2
+     - -2.36
+     - -1.87
+     - -1.92
+   * - x3/y3/z3/q3
+     - -3.42
+     - -2.88
+     - -2.91
+   * - y0/z0/q0
+     - -12.71
+     - -12.71
+     - -11.28
+   * - y1/z1/q1
+     - -9.86
+     - -9.99
+     - -8.77
+   * - y2/z2/q2
+     - -14.47
+     - -14.54
+     - -12.73
+
+Nearly all of the data-dependent charge is the routed capacitance difference between the rails of a
+pair. The register outputs (rd, rk and ro, the largest part of each y/z/q group) give about 5 to 13 fC
+a bit at tt, because Q and Q_N leave drsdfp_1 at its two ends and Q_N carries more wiring on eleven of
+the twelve pairs (layout:drsdfp_1_output_ends on signoff/pending). These are the figures before that
+is fixed.
 
 Routed rail pairs
 ~~~~~~~~~~~~~~~~~

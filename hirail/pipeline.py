@@ -1,6 +1,7 @@
 """The pipeline bench: a transient of drfl_pipe4's dual-rail half against the model of the stage."""
 
 import argparse
+import bisect
 import importlib.util
 import math
 import os
@@ -9,6 +10,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from hirail import polarity, spef
 
@@ -22,10 +25,14 @@ RISE_NS = 1.0
 HIGH_NS = 0.45
 EDGE_NS = 0.05
 SAMPLE_NS = 1.5          # after the clock edge, half a nanosecond before the next one
+CHARGE_NS = 0.9          # start of each cycle's charge window, 0.1 ns before the clock starts to rise
 MAX_STEP_NS = 0.05
 GRID_NS = 0.5            # the waveform is written on this grid, which holds every sample time
 OUTPUT_LOAD_FF = 5.0     # the SDC's set_load on every output port
 WAVEFORM = "pipeline.txt"
+CURRENT = "pipeline_vpwr.txt"    # i(vvpwr) at every time point of the transient
+CHARGES = "pipeline_charge.txt"
+CURRENT_DIGITS = 12              # at the waveform's 4 digits, neighbouring time points collide
 
 # the run
 INIT = 2                 # flush captures that write every pair
@@ -39,6 +46,10 @@ LOW, HIGH = 0.2, 0.8     # fractions of VDD that read as 0 and 1
 OUTPUTS = tuple(f"q[{bit}]" for bit in range(BITS)) + tuple(f"q_n[{bit}]" for bit in range(BITS))
 
 FLUSH = (1,) * BITS
+
+# the leakage fit: one column per bit, each the true rail of an evaluated pair
+STAGES = ("d", "k", "x", "y", "z", "q")
+COLUMNS = tuple(f"{stage}{bit}" for stage in STAGES for bit in range(BITS))
 
 
 class PipelineError(RuntimeError):
@@ -191,8 +202,12 @@ def deck(netlist: polarity.Netlist, table: dict, caps: dict, subckts: dict, cycl
     # one more period, so that the last cycle's outputs are sampled too
     end_ns = (len(cycles) + 1) * PERIOD_NS
     probes = " ".join(f"v({node(output)})" for output in OUTPUTS)
-    lines += [".control", f"tran {GRID_NS:.4f}n {end_ns:.4f}n 0 {MAX_STEP_NS * 1000:.0f}p",
-              "set wr_singlescale", "set numdgt=4", f"linearize {probes}", f"wrdata {WAVEFORM} {probes}",
+
+    # ngspice runs BSIM4 on two OpenMP threads unless num_threads is set, and a corner has one core.
+    # The supply current goes out at every time point, before linearize replaces the plot.
+    lines += [".control", "set num_threads=1", f"tran {GRID_NS:.4f}n {end_ns:.4f}n 0 {MAX_STEP_NS * 1000:.0f}p",
+              "set wr_singlescale", f"set numdgt={CURRENT_DIGITS}", f"wrdata {CURRENT} i(vvpwr)",
+              "set numdgt=4", f"linearize {probes}", f"wrdata {WAVEFORM} {probes}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -272,6 +287,206 @@ def compare(cycles: list, rows: list, vdd: float, phase_ns: float = SAMPLE_NS) -
             "scan_cycles_compared": counted.get("scan", 0), "lines": lines}
 
 
+# VPWR charge
+
+def cycle_charges(rows: list, count: int, period_ns: float = PERIOD_NS, start_ns: float = CHARGE_NS) -> list:
+    """Charge (fC) that vvpwr delivers in each of the first count cycles, from (time, current) rows.
+    Cycle i's window runs from start_ns into it to start_ns into the next.
+
+    The windows start just before the rising clock edge, because that is where the block is at rest
+    at both corners. At ss the flush takes about 1.7 ns to reach z, past the next input change, and
+    windows that started at the input changes put part of each pair's charge into the next pair."""
+    if len(rows) < 2:
+        raise PipelineError("fewer than two current samples")
+    times = [row[0] for row in rows]
+    currents = [row[1] for row in rows]
+    start_s, end_s = start_ns * 1e-9, (count * period_ns + start_ns) * 1e-9
+    if times[0] > start_s or times[-1] < end_s * (1 - 1e-9):
+        raise PipelineError(f"current samples cover {times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns, "
+                            f"not the {count} cycles from {start_ns:.3f} to {end_s * 1e9:.3f} ns")
+
+    # running integral by trapezoids, then linear interpolation at each boundary
+    running = [0.0]
+    for index in range(1, len(times)):
+        step = times[index] - times[index - 1]
+        running.append(running[-1] + 0.5 * (currents[index] + currents[index - 1]) * step)
+
+    def integral(time_s):
+        index = min(max(bisect.bisect_right(times, time_s) - 1, 0), len(times) - 2)
+        weight = (time_s - times[index]) / (times[index + 1] - times[index])
+        current = currents[index] + weight * (currents[index + 1] - currents[index])
+        return running[index] + 0.5 * (currents[index] + current) * (time_s - times[index])
+
+    # The source's branch current is negative while it delivers charge.
+    bounds = [integral(min((index * period_ns + start_ns) * 1e-9, times[-1])) for index in range(count + 1)]
+    return [-(later - earlier) * 1e15 for earlier, later in zip(bounds, bounds[1:])]
+
+
+def write_charges(path: Path, cycles: list, charges: list):
+    Path(path).write_text("".join(f"{index} {entry['leg']} {charge:.4f}\n"
+                                  for index, (entry, charge) in enumerate(zip(cycles, charges))))
+
+
+def read_charges(path: Path, cycles: list) -> list:
+    """Charges (fC) of a file written by write_charges, which must hold the cycles given, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise PipelineError(f"{path}: charge file missing")
+    charges = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        index = len(charges)
+        if len(fields) != 3:
+            raise PipelineError(f"{path}:{number}: expected a cycle, its leg and a charge")
+        try:
+            charge = float(fields[2])
+        except ValueError:
+            raise PipelineError(f"{path}:{number}: unreadable charge {fields[2]!r}") from None
+        if fields[0] != str(index) or index >= len(cycles) or fields[1] != cycles[index]["leg"]:
+            raise PipelineError(f"{path}:{number}: cycle {fields[0]} ({fields[1]}) where the run has "
+                                + (f"cycle {index} ({cycles[index]['leg']})" if index < len(cycles) else
+                                   f"{len(cycles)} cycles"))
+        if not math.isfinite(charge):
+            raise PipelineError(f"{path}:{number}: charge {fields[2]} is not a number")
+        charges.append(charge)
+    if len(charges) != len(cycles):
+        raise PipelineError(f"{path}: {len(charges)} cycles, the run has {len(cycles)}")
+    return charges
+
+
+# the leakage fit
+
+def held(model) -> dict:
+    """The rails of every fitted bit as the pairs and the stage hold them now, None where unwritten."""
+    x, y, z = model.stages()
+    found = {}
+    for bit in range(BITS):
+        found[f"d{bit}"] = model.state[f"rd{bit}"]
+        found[f"k{bit}"] = model.state[f"rk{bit}"]
+        found[f"x{bit}"], found[f"y{bit}"], found[f"z{bit}"] = x[bit], y[bit], z[bit]
+        found[f"q{bit}"] = model.state[f"ro{bit}"]
+    return found
+
+
+def flushed(entry: dict) -> bool:
+    return all(entry[name] == FLUSH for name in ("d", "d_n", "k", "k_n"))
+
+
+def fit_pairs(cycles: list, charges: list) -> tuple:
+    """Bits and charge of each evaluation and the flush after it in the compare leg. The output pairs
+    capture the evaluation's z at the flush edge, so q comes from the flush and the rest from the
+    evaluation.
+
+    A flush window ends 0.9 ns into the next cycle and so holds the response to that cycle's input
+    change, about a tenth of a cycle's charge. The run's last cycle has no input change after it, so
+    a pair that ends the run is left out."""
+    if len(charges) != len(cycles):
+        raise PipelineError(f"{len(charges)} charges for {len(cycles)} cycles")
+    model = load_model().Pipe4()
+    states = []
+    for entry in cycles:
+        model.step(entry["d"], entry["d_n"], entry["k"], entry["k_n"], entry["se"], entry["si"], entry["si_n"])
+        states.append(held(model))
+
+    compared = [index for index, entry in enumerate(cycles) if entry["leg"] == "compare"]
+    if not compared or len(compared) % 2:
+        raise PipelineError(f"the compare leg has {len(compared)} cycles, not evaluation and flush pairs")
+    rows, totals = [], []
+    for evaluation, flush in zip(compared[::2], compared[1::2]):
+        if flush != evaluation + 1 or flushed(cycles[evaluation]) or not flushed(cycles[flush]):
+            raise PipelineError(f"cycles {evaluation} and {flush} are not an evaluation and its flush")
+        if flush == len(cycles) - 1:
+            continue
+        bits = {}
+        for name in COLUMNS:
+            index = flush if name.startswith("q") else evaluation
+            rails = states[index][name]
+            if rails is None or rails[0] == rails[1]:
+                raise PipelineError(f"cycle {index}: {name} holds no data")
+            bits[name] = rails[0]
+        rows.append(bits)
+        totals.append(charges[evaluation] + charges[flush])
+    return rows, totals
+
+
+def fit(rows: list, charges: list, columns: tuple = COLUMNS) -> dict:
+    """Least-squares fit of the charges (fC) to a constant and the bits, in fC per bit.
+
+    Columns are taken in order. One that is constant over the rows is left out, since the constant
+    takes it. One equal to an earlier column in every row is merged into it, and the merged column is
+    named after both (y0/z0) and carries their sum. Any other column that is a linear combination of
+    the constant and the columns before it is left out, and its share goes to those columns."""
+    if len(rows) != len(charges):
+        raise PipelineError(f"{len(charges)} charges for {len(rows)} rows of bits")
+    count = len(rows)
+    ones = np.ones(count)
+    kept, dropped = [], []
+    for name in columns:
+        vector = np.array([float(row[name]) for row in rows])
+        if not np.all(np.isin(vector, (0.0, 1.0))):
+            raise PipelineError(f"{name} is not a 0/1 bit in every row")
+        if count and np.all(vector == vector[0]):
+            dropped.append((name, "constant"))
+            continue
+        same = next((group for group in kept if np.array_equal(group[1], vector)), None)
+        if same is not None:
+            same[0].append(name)
+            continue
+        design = np.column_stack([ones] + [group[1] for group in kept] + [vector])
+        if np.linalg.matrix_rank(design) < design.shape[1]:
+            dropped.append((name, "dependent"))
+            continue
+        kept.append(([name], vector))
+    merged = ["/".join(names) for names, _ in kept if len(names) > 1]
+
+    unknowns = len(kept) + 1
+    if count <= unknowns:
+        raise PipelineError(f"{count} charges for {unknowns} unknowns; the fit needs more charges than unknowns")
+    target = np.array(charges, dtype=float)
+    spread = float(np.sum((target - target.mean()) ** 2))
+    if spread == 0.0:
+        raise PipelineError("every charge is the same, so there is nothing to fit")
+    design = np.column_stack([ones] + [vector for _, vector in kept])
+    solution = np.linalg.lstsq(design, target, rcond=None)[0]
+    residual = float(np.sum((target - design @ solution) ** 2))
+
+    # standard errors from the residual, and the share corrected for the unknowns fitted
+    freedom = count - unknowns
+    errors = np.sqrt(np.diag(np.linalg.inv(design.T @ design)) * residual / freedom)
+    share = 1.0 - residual / spread
+    names = ["/".join(group) for group, _ in kept]
+    coefficients = [(name, float(value)) for name, value in zip(names, solution[1:])]
+    largest = max(coefficients, key=lambda item: abs(item[1])) if coefficients else None
+    return {"pairs": count, "constant": float(solution[0]), "coefficients": coefficients,
+            "errors": dict(zip(names, (float(error) for error in errors[1:]))),
+            "largest": largest, "merged": merged, "dropped": dropped,
+            "mean": float(target.mean()), "sd": math.sqrt(spread / count), "share": share,
+            "share_adjusted": 1.0 - (1.0 - share) * (count - 1) / freedom}
+
+
+def report_charge(cycles: list, charges: list) -> list:
+    """The bench's lines for the VPWR charge and the leakage fit."""
+    rows, totals = fit_pairs(cycles, charges)
+    result = fit(rows, totals)
+    if result["largest"] is None:
+        raise PipelineError("no bit is left to fit")
+    lines = [f"fit: {group} are equal in every pair and share one coefficient" for group in result["merged"]]
+    lines += [f"fit: {name} is {reason} and is left out" for name, reason in result["dropped"]]
+    lines += [f"charge_mean_fc = {result['mean'] / 2:.2f}",
+              f"charge_sd_fc = {result['sd']:.3f}",
+              f"fit_pairs = {result['pairs']}",
+              f"fit_bits = {len(result['coefficients'])}",
+              f"fit_share = {result['share']:.5f}",
+              f"fit_share_adjusted = {result['share_adjusted']:.5f}"]
+    lines += [f"leak_fc_per_bit_{name.replace('/', '_')} = {value:.3f}" for name, value in result["coefficients"]]
+    name, value = result["largest"]
+    lines += [f"leak_max_fc_per_bit = {abs(value):.3f}", f"leak_max_bit = {name}",
+              f"leak_max_error_fc_per_bit = {result['errors'][name]:.3f}"]
+    return lines
+
+
 # the bench
 
 def environment(name: str) -> str:
@@ -306,6 +521,18 @@ def run(netlist_path: Path, spef_path: Path, minutes: float) -> int:
     print(f"mismatches = {result['mismatches']}")
     print(f"cycles_compared = {result['cycles_compared']}")
     print(f"scan_cycles_compared = {result['scan_cycles_compared']}")
+
+    charges = cycle_charges(read_waveform(work / CURRENT, columns=1), len(cycles))
+    write_charges(work / CHARGES, cycles, charges)
+    for line in report_charge(cycles, charges):
+        print(line)
+    return 0
+
+
+def refit(path: Path) -> int:
+    cycles = schedule()
+    for line in report_charge(cycles, read_charges(path, cycles)):
+        print(line)
     return 0
 
 
@@ -314,8 +541,11 @@ def main(argv=None) -> int:
     parser.add_argument("--netlist", type=Path, default=RESULTS / "6_final.v")
     parser.add_argument("--spef", type=Path, default=RESULTS / "6_final.spef")
     parser.add_argument("--minutes", type=float, default=20)
+    parser.add_argument("--charges", type=Path, help="fit a charge file of an earlier run, without simulating")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.charges:
+            return refit(arguments.charges)
         return run(arguments.netlist, arguments.spef, arguments.minutes)
     except (PipelineError, polarity.PolarityError, spef.SpefError, OSError, ValueError,
             subprocess.TimeoutExpired) as error:

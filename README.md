@@ -73,7 +73,9 @@ After the flow, three of our programs read its output, and `make block` fails if
 Each fails on a missing, empty or garbled input. DRC and LVS of the routed block are signoff's routed
 check. signoff's bench pipeline (`python3 -m hirail.pipeline`) then simulates the block's dual-rail half
 with the routed capacitances at tt and ss, through a scan shift and 64 alternating flush and evaluation
-cycles, and compares the outputs with the cycle model in block/model.py.
+cycles, and compares the outputs with the cycle model in block/model.py. It also integrates the VPWR
+charge of each cycle and fits each evaluation and flush pair to the bits the stage holds, which gives
+the data-dependent charge, the leakage that a power trace would show, in fC per bit.
 
 ## Layout
 
