@@ -23,6 +23,7 @@ export ADDITIONAL_GDS = $(foreach cell,$(HIRAIL_CELLS),$(HIRAIL_ROOT)/build/gds/
 export DIE_AREA = 0 0 80.04 40.8
 export CORE_AREA = 5.52 5.44 74.98 35.36
 export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(HIRAIL_ROOT)/block/place.tcl
+export IO_CONSTRAINTS = $(HIRAIL_ROOT)/block/io.tcl
 
 # keep every rail pair as written
 export PRE_FLOORPLAN_TCL = $(HIRAIL_ROOT)/block/dont_touch.tcl

@@ -8,8 +8,9 @@ reading of the plan, each run in a short schematic simulation. C1 to C3 come fro
 register characteriser, which changed how DR4's searches run. RB1 to RB4 come from the review of the
 block, pipeline, balance and loop plans. X1 to X6 come from the review of the XOR floorplans that
 wire A and A_N alike, and from the proof block runs that followed it. L1 to L4 come from a review of the
-sizing loop as first written, which ran stand-in workers, surrogates and real points against it. A part that is not built yet is
-named in the last column, and its check lands with it.
+sizing loop as first written, which ran stand-in workers, surrogates and real points against it. P1 to
+P4 come from the review of drsdfp_1's pin column, which brings each rail pair's pins within 4 sites of
+each other. A part that is not built yet is named in the last column, and its check lands with it.
 
 .. list-table::
    :header-rows: 1
@@ -147,10 +148,12 @@ named in the last column, and its check lands with it.
      - The searches take 10 to 12 transients a point, 194 a job at tt and about 220 at ss, and the seeded
        brackets were as wide as the default. drsdfp_1 then took 10 min on 2 workers. Five planned
        sequential cells with 13 searched groups would need about 40 min of the 60-minute CI on 2 cores.
-     - Brackets inside the table now come from the step that the row above shows. The rest (a search
-       that interpolates the push-out it already measures, instead of bisecting on pass or fail) must land
-       before the next sequential cell.
-     - Open (pending, review:constraint_budget); doc/ci_times.md keeps the measured counts.
+     - Brackets inside the table now come from the step that the row above shows. The search now fits
+       the log of the push-out it measures and probes around the crossing, two copies a transient, at 3.8
+       to 4.3 transients a point (about 8 copy-transients against the bisection's 11). That is short of
+       the 3 a point the next registers need.
+     - Open (pending, review:constraint_budget); tests/test_sequential.py (one point against a fine
+       bisection); doc/ci_times.md keeps the measured counts.
    * - C3
      - low
      - A session waited on ngspice's output with no deadline: an ngspice stopped after loading the models
@@ -288,3 +291,40 @@ named in the last column, and its check lands with it.
      - Kept, because the log must say that it is generated. The library guide says that the first line
        is a comment.
      - none
+   * - P1
+     - high
+     - The pin column takes 0.31 um a side for the mux to clear it, and the cell is now 58.4 sites of
+       the 59 that fit between the flow's taps. drsdfp_2's output stage at twice the width, folded
+       inward as RC4's review found, adds 0.46 um a side, which makes 60.4 sites, 61 with the odd-site
+       rule, so the output pairs of drfl_pipe4 could not be placed.
+     - Open. Either the output inverters move beside the pin column and s1 runs back on the freed met1
+       track instead of Q, which saves the 12.5 um Q line, or drsdfp_2 gets another floorplan. The
+       choice is made with drsdfp_2.
+     - signoff/pending (review:drsdfp_2_width); a layout test with drsdfp_2.
+   * - P2
+     - high
+     - Q's and SI's pin landings were the 0.14 um tall end of their own met1 line, with the rest of the
+       mcon's met1 pad in the obstruction, so no via1 could land on them (0 legal landings for Q, Q_N,
+       SI and SI_N, against 347 and 33 before). In the proof block the router then brought both rails
+       of every pair in on met1 towards the centre line and stalled with 47 violations (shorts between
+       Q and Q_N of one pair).
+     - The landing at the end of each line is 0.43 um by 0.26 um and part of the pin, enough for a
+       via1. Detailed routing then ends with 0 violations.
+     - make block (hirail.access: an access point on every pin and 0 violations, with pairs in all
+       four orientations).
+   * - P3
+     - medium
+     - The committed Liberty kept the 57-site area and the old timing. The new extracted netlist is
+       slower at ss with 0.5 fF on Q (clock to Q 394 ps rising and 438 ps falling against 345 and 376),
+       because Q carries 3.2 fF of its own line.
+     - The views are rebuilt from the new layout. Clock to Q stays under sky130_fd_sc_hd__sdfxtp_1's
+       (568 and 523 ps at the same point).
+     - signoff liberty, arcs and rebuilt.
+   * - P4
+     - low
+     - The plan says the output inverters of both flip-flops sit together. In this layout they stay at
+       the cell's ends and only the pins come together.
+     - The library guide describes the pin column and the Q line. The plan's wording is left to the
+       drsdfp_2 change, which P1 may turn to inverters that do sit together.
+     - None; a note.
+

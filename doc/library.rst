@@ -212,43 +212,78 @@ at the rail. With SE low the stack's inner node then follows sib and never D. Th
 the scan inverters had them the other way round, and the balance bench below read 1.24% at tt, because
 the inner node was charged from mx as D and sib together decided.
 
-The cell is 57 sites wide (26.22 um), two sites inside the 59 that fit between the sky130hd flow's taps
-in a block's inner rows (RB4), against 21 for sky130_fd_sc_hd__sdfxtp_1, which is one flip-flop of 32
-devices. Note that it does not fit a block's first and last rows, whose taps stand 13.8 um apart. At ss,
-with a 0.0531 ns clock slew and 2.68 fF, clock to Q is 386 ps rising and 424 ps falling, interpolated in
-the committed ss Liberty (built at commit 1ebbb5f), against 616 ps and 564 ps in the kit's Liberty for
-sdfxtp_1. At tt, with 3.44 fF, it is 255 ps and 280 ps.
+The cell is 59 sites wide (27.14 um), the widest cell that fits between the sky130hd flow's taps in a
+block's inner rows (RB4), against 21 for sky130_fd_sc_hd__sdfxtp_1, which is one flip-flop of 32
+devices. Note that it does not fit a block's first and last rows, whose taps stand 13.8 um apart.
+CLOCK_TO_Q_TEXT
 
 Flip-flop b is drawn from the centre line to the right and a is its mirror image, so the two have the
-same wiring. From the centre outwards each flip-flop holds its scan enable inverter, the mux, the scan
-inverter and CLK inverter around one supply contact, the clock inverter, the master, the slave and the
-output inverter. The scan enable inverters share the supply contact on the centre line and one poly
-bridge that carries the SE pad. The mux's first select column takes seb from the scan enable inverter's
-output in li1 below the band and SE over a poly bar above it. The select column next to mx takes SE and
-seb from met1 lines at 0.85 um and 1.53 um, through a pad below the band and one above it, so the mux's
-devices must be 0.42 um at most. The clock inverters sit just before the master, so ck and ckb run on
-met1 only over the latches, and CLK runs between the two flip-flops on a met1 line at 2.21 um. The pass
-gates and the clocked feedback are laid so that the ck and ckb gates are full columns. The generator
-rounds the cell up to an odd number of sites, which puts the centre line, and the SE pad on it, on an
-li1 track.
+same wiring. From the centre outwards each flip-flop holds its scan enable inverter, a pin column, the
+mux, the scan inverter and CLK inverter around one supply contact, the clock inverter, the master, the
+slave and the output inverter. The scan enable inverters share the supply contact on the centre line and
+one poly bridge that carries the SE pad. The generator rounds the cell up to an odd number of sites,
+which puts the centre line, and the SE pad on it, on an li1 track.
 
-Every pin leaves room for a via from met1. No met1 of the cell runs within 0.14 um of a landing on the
-D, D_N, SI and SI_N pads at the band's track (1.19 um), and Q and Q_N are full-height li1 verticals at
-the cell's ends. SE and CLK run on met1 between the flip-flops, and those lines are part of their pins,
-so the router can reach either pin on met1 as well as on its li1 pads. Each li1 pin shape covers an hd
-li1 track crossing, with a short li1 tab where the pad itself sits between tracks (D, D_N and CLK).
+The pin column is the li1 track 0.92 um either side of the centre line, so the two pins of every rail
+pair are 4 sites apart and leave the cell side by side:
 
-The old 58-site layout put met1 over its D, D_N and SE pads, and a trial place and route found no access
-point for them. The first redrawn layout, at 59 sites, kept the master and slave of the old one; the
-57-site one tightens their contact spacing where no pad rises past a contact. The proof block below
-places drsdfp_1 in all four orientations, and `make block` fails on any pin that the router cannot
-reach.
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - on the pin column at
+     - comes from
+   * - Q_N, Q
+     - 0.51 um, an li1 slot under the end of a met1 line at 0.51 um
+     - the output inverter at the cell's end, 12.5 um away
+   * - D, D_N
+     - the band, 1.19 um, the end of an li1 tab
+     - the D gate's pad, 1 um further out
+   * - SI_N, SI
+     - 1.87 um, an li1 slot under the end of a met1 line at 1.87 um
+     - the scan inverter's pad above the band, 3.2 um further out
+
+The landing at the end of each met1 line is 0.43 um by 0.26 um and part of the pin, so that the router
+can put a via1 on it, and the rest of the line is an obstruction. D's pad is not part of its pin, so the
+router can only land at the column. Q's line runs on the lowest met1 track over the whole flip-flop.
+That track is free because the mux output mx leaves the mux on one line at 1.19 um and splits only past
+the select pads, down to 0.85 um for the master's nfet side and up to 1.87 um for its pfet side. The mux
+sits 0.31 um further out than it did, so that its supply strips keep li.3 from the column, and the scan
+inverter's pad moves above the band. In Magic's extraction of the new layout Q carries 3.2 fF of wiring
+against 0.29 fF before, SI 1.23 fF against 0.37 fF and D 0.56 fF against 0.41 fF, equal on both rails
+(the P review's extraction).
+
+In the earlier 57-site layout Q and Q_N were the full-height verticals at the cell's two ends, 25.5 um
+apart, SI and SI_N were 16 sites apart and D and D_N 6. In drfl_pipe4 one rail of every register's
+output carried up to 132% more routed capacitance than the other, and that alone set the block's leakage
+(Routed rail pairs and Leakage per bit, below). The first layout with the pin column marked only the
+0.14 um tall end of each met1 line as pin, and the proof block's detailed routing stalled with 47
+violations, both rails of each pair running in on met1 towards the centre line (P2 in the design
+review). The pin column leaves 0.14 um a side before the 59-site limit, which drsdfp_2's wider output
+stage does not fit (P1, and review:drsdfp_2_width on signoff/pending).
+
+The mux's first select column takes seb from the scan enable inverter's output in li1 below the band and
+SE over a poly bar above it. The select column next to mx takes SE and seb from met1 lines at 0.85 um
+and 1.53 um, through a pad below the band and one above it, so the mux's devices must be 0.42 um at
+most. The clock inverters sit just before the master, so ck and ckb run on met1 only over the latches,
+and CLK runs between the two flip-flops on a met1 line at 2.21 um. The pass gates and the clocked
+feedback are laid so that the ck and ckb gates are full columns. SE and CLK lines are part of their
+pins, so the router can reach either on met1 as well as on its li1 pads. The proof block below places
+drsdfp_1 in all four orientations, and `make block` fails on any pin that the router cannot reach.
 
 Views and characterisation
 --------------------------
 
 The build writes LEF from the layout, Liberty at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and a
 Verilog model for each cell. The committed lef/, lib/ and verilog/ must equal what the build writes.
+
+Every input pin in the LEF carries its gate area from the schematic (ANTENNAGATEAREA) and every output
+its source and drain diffusion (ANTENNADIFFAREA), which hirail/lef.py measures on the layout: the
+diffusion between gates that the output's licons touch, traced from the pin through li1, mcons and
+met1. Without the diffusion area the router's antenna check takes an output as unprotected. With
+drsdfp_1's Q pins moved to the pin column, q_n[0] in drfl_pipe4 then read 400.5 against the limit of
+400 for met3 side area on the next pair's SI_N gate, and the flow's repair stopped on the dont_touch
+net. The kit's cells state both areas the same way.
 
 hirail/characterise.py simulates the netlist that signoff extract writes, with the kit's combined
 models. Arcs are found from each cell's functions and its legal input states: every input rail moving
@@ -296,7 +331,8 @@ A transient carries several copies of the cell only where their input edges coin
 every copy at every copy's edges, so copies with staggered edges cost more than separate transients:
 seven copies of the cell with their clock edges apart took 20,858 time points over 75 ns, against 826
 for one copy over 8 ns. Clock to output therefore runs one transient per clock slew with a copy for
-each load of one step class, and the setup and hold searches run one copy per transient. The smallest
+each load of one step class. The setup and hold searches run two copies that share one clock edge,
+and once a search has closed in their data edges lie a few picoseconds apart. The smallest
 loads give output edges of about 30 ps, so their class runs at a 4 ps maximum step; at 10 ps the
 rise transition read 2.5 ps slow against signoff's own simulation.
 
@@ -308,14 +344,65 @@ That last one gives the clock pin's energy on each edge and, at the third slew, 
 Setup and hold use the kit's 3 by 3 constraint index (0.01, 0.5 and 1.5 ns at tt, 0.01, 2.5 and 5 ns
 at ss) on both the clock and the constrained pin. A capture counts when the output reaches its new
 level no more than 10% later than it does with the pin's edge far from the clock, the kit's
-violation_delay_degrade_pct. For setup the pin moves to its new value offset ns before the clock's 50%
-point; for hold it moves back offset ns after it. A search bisects between a failing and a passing
-offset until they are 2 ps apart and reports the passing one. It starts from a bracket around the
-neighbouring table point, or from the step that the point one row up shows where both neighbours are
-known, widens a bracket whose ends agree, and fails after 16 transients or beyond 12 ns rather than
-report an edge. D and D_N feed different flip-flops, which share only CLK and SE, so
-they move together in one transient and each is judged on its own flip-flop's output; SI and SI_N
-likewise. SE is searched alone with D and SI unequal, so that both flip-flops change.
+violation_delay_degrade_pct. We call the ratio less one the push-out. For setup the pin moves to its
+new value offset ns before the clock's 50% point; for hold it moves back offset ns after it. The clock
+edge sits where the reference (the pin's edge far from the clock) needs it in every transient of a
+point, so that a copy reads the same push-out whatever copies share its transient. The bisection we
+used before placed the clock edge as early as each offset allowed. A setup probe at tt then moved its
+data 0.24 ns after the flushing clock fell and captured 2 ps faster, and at the fastest clock and data
+slews its setup times came out up to 54 ps (tt) and 80 ps (ss) larger than the present ones.
+
+A search keeps the greatest failing and the least passing offset and stops when they are 2 ps apart,
+reporting the passing one. The logarithm of the push-out is nearly straight in the offset close to the
+limit, so the search fits it through the probes nearest the limit (a secant through two, or an inverse
+quadratic through three) and places its copies 2 ps apart around the crossing. A good estimate thus
+closes the bracket in one transient. Only push-outs from 1% to 50% enter the fit, because below 1% the
+time step's noise swamps the slope; on drsdfp_1's hold rise at tt the push-out wobbled between 0.3% and
+0.5% over 30 ps. Without a fit the copies split the bracket, crowding towards an end whose push-out was
+measured, and a bracket with no failing or no passing end is widened in steps that double. In the
+first transient of each row one copy carries the reference, so it costs no transient of its own.
+
+The number of copies a transient carries trades transients against their cost, since ngspice steps
+every copy at every copy's time points. We ran drsdfp_1's searches three ways on 3 workers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - copies a transient
+     - transients a point, tt
+     - transients a point, ss
+     - drsdfp_1's span, tt and ss
+     - run
+   * - 4
+     - 2.81
+     - 3.25
+     - 358 s and 833 s
+     - whole library, the 57-site layout, with another workload beside it
+   * - 2
+     - 3.84
+     - 4.29
+     - 233 s and 412 s
+     - drsdfp_1 alone, the 59-site layout, beside the one-copy run
+   * - 1
+     - 6.96
+     - 7.81
+     - 366 s and 547 s
+     - drsdfp_1 alone, the 59-site layout, alone on the machine, with 16 transients a search
+
+The bisection took 10 to 12 one-copy transients a point (1,077 at tt and 1,259 at ss for the 108
+points), and spans of 277 s and 473 s in the first run's setting. With one copy the fit needs about seven
+probes, because a single probe per transient rarely lands within the 2 ps stop of the crossing. Four
+copies close most points in three transients but cost the most. We use two, the cheapest in time, at
+3.8 to 4.3 transients a point. That is more than the 3 a point that review:constraint_budget on
+signoff/pending asks for, and about 8 copy-transients a point against the bisection's 11, so the
+searches' work fell by a quarter rather than the three quarters that the next registers need.
+
+The first bracket is the default at the first point of a table and follows the step that the row
+above shows where both neighbours are known. Otherwise it lies around the neighbouring point, which on
+the fall edge is moved by the step that the finished rise table of the same pin shows. A search fails
+after 10 transients or beyond 12 ns rather than report an edge. D and D_N feed different flip-flops,
+which share only CLK and SE, so they move in one transient, each with its own offset, and each is
+judged on its own flip-flop's output; SI and SI_N likewise. SE is searched alone with D and SI unequal, so that both flip-flops change.
 
 Leakage is the supply current at the operating point of each held state: (1,1), (1,0) and (0,1)
 captured, with the clock high and low. The deck's nodesets start each copy's latch nets (m1, m2, s1 and

@@ -89,9 +89,14 @@ def build_lib(names, out: Path):
                  for corner in corners for name in names if name in REGISTERS]
     tasks = [(sequential.run_job, job) for _, _, jobs in registers for job in sequential.ordered(jobs)]
     tasks += [(characterise.timed, job) for _, _, jobs in gates for job in jobs]
+    limit = sum(sequential.transient_limit(job) for _, _, jobs in registers for job in jobs)
+    limit += sum(characterise.transients(job) for _, _, jobs in gates for job in jobs)
+    print(f"lib: {len(tasks)} jobs, at most {limit} transients (each search at its limit of "
+          f"{sequential.ROUNDS})", flush=True)
+    progress = characterise.Progress(len(tasks), limit)
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=max(1, workers())) as pool:
-        futures = {id(job): pool.submit(function, job) for function, job in tasks}
+        futures = {id(job): pool.submit(function, job, progress=progress) for function, job in tasks}
         done = {key: future.result() for key, future in futures.items()}
     results = []
     for spec, corner, jobs in gates:
@@ -101,11 +106,23 @@ def build_lib(names, out: Path):
     for spec, corner, jobs in registers:
         results.append(sequential.assemble(spec, corner, jobs, [done[id(job)] for job in jobs]))
     for result in results:
-        print(f"lib: {result.spec.name} {result.corner.name}: {result.processes} ngspice processes, "
-              f"{result.transients} transients, {result.seconds:.0f} s")
+        line = (f"lib: {result.spec.name} {result.corner.name}: {result.processes} ngspice processes, "
+                f"{result.transients} transients, {result.seconds:.0f} s")
+        if isinstance(result, sequential.RegisterResult):
+            line += (f"; setup and hold {result.constraint_transients} transients for "
+                     f"{result.constraint_points} points, {result.per_point:.2f} a point")
+        print(line)
     for corner in corners:
         text = liberty.write(corner, [result for result in results if result.corner is corner])
         (out / "lib" / f"{corner.library}.lib").write_text(text)
+    for corner in corners:
+        searched = [result for result in results
+                    if result.corner is corner and isinstance(result, sequential.RegisterResult)]
+        if searched:
+            count = sum(result.constraint_transients for result in searched)
+            points = sum(result.constraint_points for result in searched)
+            print(f"lib: setup and hold at {corner.name}: {count} transients for {points} points, "
+                  f"{count / points:.2f} a point")
     total = sum(result.transients for result in results)
     print(f"lib: {total} transients in {time.monotonic() - started:.0f} s on {workers()} workers")
 

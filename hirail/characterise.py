@@ -10,6 +10,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -411,10 +412,39 @@ def assemble(spec, corner: Corner, jobs: list, outputs: list, seconds: float) ->
     return CellResult(spec, corner, merged, whens, leakage, transients, len(jobs), seconds)
 
 
-def timed(job: Job) -> tuple:
+def transients(job: Job) -> int:
+    return len(job.arcs) * 2 * len(SLEWS[job.corner.name]) * len(job.cell.loads(job.corner.name))
+
+
+def timed(job: Job, progress=None) -> tuple:
     started = time.monotonic()
     values = run(job)
+    if progress is not None:
+        progress.add(transients(job), jobs=1)
     return values, started, time.monotonic()
+
+
+class Progress:
+    """Jobs and transients finished across the pool, printed at every finished job and every `every`
+    transients. The total counts each search at its limit, so it is an upper bound."""
+
+    def __init__(self, jobs: int, transients: int, every=100, prefix="lib", stream=None):
+        self.jobs, self.transients, self.every, self.prefix, self.stream = jobs, transients, every, prefix, stream
+        self.jobs_done = self.transients_done = 0
+        self.printed = 0
+        self.lock = threading.Lock()
+
+    def add(self, transients=0, jobs=0):
+        with self.lock:
+            self.jobs_done += jobs
+            self.transients_done += transients
+            if jobs or self.transients_done >= self.printed + self.every:
+                self.printed = self.transients_done
+                print(self.line(), file=self.stream, flush=True)
+
+    def line(self) -> str:
+        return (f"{self.prefix}: {self.jobs_done}/{self.jobs} jobs, "
+                f"{self.transients_done}/{self.transients} transients")
 
 
 def characterise_all(specs: list, corners: list, netlists: dict, work: Path, workers: int) -> list:

@@ -28,6 +28,35 @@ def rect_lines(boxes, indent="        ") -> list:
     return [f"{indent}RECT {um(b.left)} {um(b.bottom)} {um(b.right)} {um(b.top)} ;" for b in boxes]
 
 
+def net_metal(drawing, net: str) -> db.Region:
+    """li1 of a net, traced from its pin shapes through li1, mcons and met1."""
+    li = drawing.region(layers.LI).merged()
+    met1 = drawing.region(layers.MET1).merged()
+    mcons = drawing.region(layers.MCON)
+    pins = drawing.pins.get(net, [])
+    if not pins:
+        raise ValueError(f"{drawing.cell.name}: no pin shapes for {net}")
+    li_net = li.interacting(db.Region([box for layer, box in pins if layer == layers.LI]))
+    met1_net = met1.interacting(db.Region([box for layer, box in pins if layer == layers.MET1]))
+    while True:
+        cuts = mcons.interacting(li_net) + mcons.interacting(met1_net)
+        grown_li, grown_met1 = li.interacting(cuts) + li_net, met1.interacting(cuts) + met1_net
+        if grown_li.merged().area() == li_net.merged().area() and \
+                grown_met1.merged().area() == met1_net.merged().area():
+            return li_net.merged()
+        li_net, met1_net = grown_li.merged(), grown_met1.merged()
+
+
+def diffusion_area(drawing, net: str) -> float:
+    """Source and drain diffusion (um2) that a net's licons touch, for ANTENNADIFFAREA."""
+    diffusion = drawing.region(layers.DIFF)
+    licons = drawing.region(layers.LICON).interacting(net_metal(drawing, net)) & diffusion
+    pieces = (diffusion - drawing.region(layers.POLY)).merged().interacting(licons)
+    if pieces.is_empty():
+        raise ValueError(f"{drawing.cell.name}: output {net} touches no diffusion")
+    return pieces.area() * drawing.layout.dbu ** 2
+
+
 def write(drawing, directions: dict, gate_area: dict, width: int) -> str:
     name = drawing.cell.name
     lines = [
@@ -52,6 +81,8 @@ def write(drawing, directions: dict, gate_area: dict, width: int) -> str:
             lines.append("    SHAPE ABUTMENT ;")
         if net in gate_area:
             lines.append(f"    ANTENNAGATEAREA {gate_area[net]:.6f} ;")
+        if direction == "OUTPUT":
+            lines.append(f"    ANTENNADIFFAREA {diffusion_area(drawing, net):.6f} ;")
         lines.append("    PORT")
         if net == "VPB":
             lines += ["      LAYER nwell ;"] + rect_lines(rectangles(drawing.region(layers.NWELL)))

@@ -25,9 +25,10 @@ from hirail.library import CONSTRAINT_SLEWS, SLEWS
 
 FAST_NS = 0.03          # ramp of the edges that only set a state up
 PUSHOUT = 0.10          # a capture counts while clock to output is within 10% of its unpressed value
+USEFUL = (0.01, 0.5)    # push-outs that searches fit; below 1% time-step noise swamps the slope
 STOP_NS = 0.002         # searches stop when the bracket is this narrow
-LADDER = 6              # offsets tried in one transient, per search
-ROUNDS = 16             # transients a search may take
+LADDER = 1              # offsets in a transient that also carries the reference; the others carry one more
+ROUNDS = 10             # transients a search may take
 REACH_NS = 12.0         # no constraint lies further from the clock edge than this
 SESSION_TIMEOUT_S = 1800
 CLOCK_FINE_STEP_PS = 4
@@ -55,28 +56,39 @@ def outputs_of(spec, states: dict) -> dict:
 # searches
 
 class Search:
-    """Finds the least offset that passes, where every offset above it passes too.
+    """Finds the least offset whose capture is pushed out by no more than the limit, where every offset
+    above it passes too.
 
-    Each round proposes offsets for one transient (one, or a ladder of several) and takes back their
-    outcomes; outcomes found by another search at the same transient may be added too. A bracket with
-    no failing (or no passing) end is widened, doubling each time. A search that has not closed to the
-    stop step within its rounds, or that would leave the reach, fails.
+    Each round proposes the offsets of one transient's copies and takes back the push-out that each copy
+    showed (None where the output never arrived). The logarithm of the push-out, fitted through the
+    probes nearest the limit, gives the offset where it crosses the limit, and the round's copies sit
+    one stop step apart around that offset, so that a good estimate closes the bracket in that round.
+    With no such fit the copies split the bracket, crowding towards an end whose push-out was measured.
+    A bracket with no failing (or no passing) end is widened. A search that has not closed to the stop
+    step within its rounds, or that would leave the reach, fails.
     """
 
-    def __init__(self, name: str, low: float, high: float, stop=STOP_NS, copies=1, rounds=ROUNDS,
-                 reach=REACH_NS):
-        if not high > low:
-            raise SearchError(f"{name}: empty bracket {low} to {high}")
+    def __init__(self, name: str, low: float, high: float, stop=STOP_NS, copies=LADDER, rounds=ROUNDS,
+                 reach=REACH_NS, limit=PUSHOUT):
+        if not all(isinstance(end, (int, float)) and math.isfinite(end) for end in (low, high)):
+            raise SearchError(f"{name}: bracket {low!r} to {high!r} is not two numbers")
+        low, high = sorted((low, high))
+        if not high - low > stop:
+            raise SearchError(f"{name}: bracket {low} to {high} is no wider than the stop step")
         self.name, self.low, self.high = name, low, high
-        self.stop, self.copies, self.rounds, self.reach = stop, copies, rounds, reach
-        self.tested = {}
+        self.stop, self.copies, self.rounds, self.reach, self.limit = stop, copies, rounds, reach, limit
+        self.tested = {}            # offset -> push-out, None where the output never arrived
         self.used = 0
         self.widened = 0
 
+    def passes(self, pushout) -> bool:
+        return pushout is not None and pushout <= self.limit
+
     def edges(self) -> tuple:
-        fails = [offset for offset, passed in self.tested.items() if not passed]
+        fails = [offset for offset, pushout in self.tested.items() if not self.passes(pushout)]
         worst_fail = max(fails) if fails else None
-        passes = [offset for offset, passed in self.tested.items() if passed and (worst_fail is None or offset > worst_fail)]
+        passes = [offset for offset, pushout in self.tested.items()
+                  if self.passes(pushout) and (worst_fail is None or offset > worst_fail)]
         return worst_fail, (min(passes) if passes else None)
 
     @property
@@ -90,7 +102,10 @@ class Search:
             raise SearchError(f"{self.name}: not finished")
         return self.edges()[1]
 
-    def offsets(self) -> list:
+    def offsets(self, count=None) -> list:
+        count = self.copies if count is None else count
+        if count < 1:
+            raise SearchError(f"{self.name}: no copies to probe with")
         if self.done:
             return []
         fail, passed = self.edges()
@@ -99,37 +114,102 @@ class Search:
                 tried = f"{min(self.tested):.4g} to {max(self.tested):.4g} ns" if self.tested else "nothing"
                 raise SearchError(f"{self.name}: the outcome never flipped in {self.rounds} transients (tried {tried})")
             raise SearchError(f"{self.name}: still {passed - fail:.4g} ns wide after {self.rounds} transients")
-        count, span = self.copies, self.high - self.low
-        if fail is None and passed is None and not self.tested:
-            points = [self.high] if count == 1 else [self.low + span * index / (count - 1) for index in range(count)]
-        elif fail is None or passed is None:
-            if fail is None and passed is None:
-                raise SearchError(f"{self.name}: outcomes at {sorted(self.tested)} are neither passes nor fails")
-            sign = -1 if fail is None else 1
-            anchor = passed if fail is None else fail
-            if self.widened == 0 and count == 1 and abs((self.low if fail is None else self.high) - anchor) > 1e-12:
-                points = [self.low if fail is None else self.high]
-            else:
-                reach = span * 2 ** self.widened
-                points = [anchor + sign * reach * (index + 1) / count for index in range(count)]
-            self.widened += 1
+
+        if not self.tested:
+            points = self.ladder((self.low + self.high) / 2, self.low, self.high, count)
+        elif fail is not None and passed is not None:
+            points = self.ladder(self.fitted(fail, passed), fail, passed, count)
+        elif fail is None and passed is None:
+            raise SearchError(f"{self.name}: outcomes at {sorted(self.tested)} are neither passes nor fails")
         else:
-            points = [fail + (passed - fail) * (index + 1) / (count + 1) for index in range(count)]
+            reach = (self.high - self.low) / 2 * 2 ** self.widened
+            self.widened += 1
+            lower = passed - reach if fail is None else fail
+            upper = fail + reach if passed is None else passed
+            centre = self.fitted(lower, upper)
+            if centre is not None:
+                points = self.ladder(centre, lower, upper, count)
+            else:
+                # steps doubling out to the reach, because the flip is often just past the probes
+                sign = -1 if fail is None else 1
+                anchor = passed if fail is None else fail
+                points = [anchor + sign * reach / 2 ** (count - 1 - index) for index in range(count)]
+
         points = [round(point, 6) for point in points]
         if any(abs(point) > self.reach for point in points):
             raise SearchError(f"{self.name}: no flip within {self.reach} ns of the clock edge")
         self.used += 1
         return points
 
-    def update(self, offsets: list, outcomes: list):
-        if len(offsets) != len(outcomes):
-            raise SearchError(f"{self.name}: {len(outcomes)} outcomes for {len(offsets)} offsets")
-        for offset, outcome in zip(offsets, outcomes):
-            self.tested[offset] = bool(outcome)
+    def level(self, pushout: float) -> float:
+        """Log push-out, zero at the limit."""
+        return math.log(pushout) - math.log(self.limit)
+
+    def useful(self, pushout) -> bool:
+        return pushout is not None and USEFUL[0] <= pushout <= USEFUL[1]
+
+    def fitted(self, lower: float, upper: float):
+        """Where the push-out reaches the limit by the probes nearest it, if that lies from lower to
+        upper: inverse quadratic through three, else a secant through two."""
+        measured = sorted((abs(self.level(pushout)), offset) for offset, pushout in self.tested.items()
+                          if self.useful(pushout))
+        nearest = [(offset, self.level(self.tested[offset])) for _, offset in measured[:3]]
+        for points in (nearest, nearest[:2]):
+            found = crossing_of(points)
+            if found is not None and lower <= found <= upper:
+                return found
+        return None
+
+    def ladder(self, centre, fail: float, passed: float, count: int) -> list:
+        """count offsets inside the bracket: one stop step apart around centre, or with no centre
+        splitting the bracket. A bracket too narrow for the ladder is split evenly, which closes it in
+        this round."""
+        width = passed - fail
+        if width <= (count + 1) * self.stop:
+            return [fail + width * (index + 1) / (count + 1) for index in range(count)]
+        if centre is None:
+            # an end with a measured push-out lies near the flip, so the probes crowd towards it
+            near = [end for end in (passed, fail) if end in self.tested and self.useful(self.tested[end])]
+            if not near:
+                return [fail + width * (index + 1) / (count + 1) for index in range(count)]
+            sign = -1 if near[0] == passed else 1
+            return sorted(near[0] + sign * width / 2 ** (count - index) for index in range(count))
+        if count == 1:
+            # alone, a probe next to an end it can close on
+            if centre - fail <= self.stop:
+                return [fail + self.stop]
+            if passed - centre <= self.stop:
+                return [passed - self.stop]
+        half = self.stop * count / 2
+        centre = min(max(centre, fail + half), passed - half)
+        return [centre + self.stop * (index - (count - 1) / 2) for index in range(count)]
+
+    def update(self, offsets: list, pushouts: list):
+        if len(offsets) != len(pushouts):
+            raise SearchError(f"{self.name}: {len(pushouts)} push-outs for {len(offsets)} offsets")
+        for offset, pushout in zip(offsets, pushouts):
+            if not (isinstance(offset, (int, float)) and math.isfinite(offset)):
+                raise SearchError(f"{self.name}: offset {offset!r} is not a number")
+            if pushout is not None and not (isinstance(pushout, (int, float)) and math.isfinite(pushout)):
+                raise SearchError(f"{self.name}: push-out {pushout!r} at {offset} ns is not a number")
+        for offset, pushout in zip(offsets, pushouts):
+            self.tested[offset] = None if pushout is None else float(pushout)
+
+
+def crossing_of(points: list):
+    """Offset at level zero, by inverse interpolation through two or three (offset, level) points."""
+    if len(points) < 2 or len({level for _, level in points}) < len(points):
+        return None
+    if len(points) == 2:
+        (x0, y0), (x1, y1) = points
+        return x0 - y0 * (x1 - x0) / (y1 - y0)
+    (x0, y0), (x1, y1), (x2, y2) = points
+    return (x0 * y1 * y2 / ((y0 - y1) * (y0 - y2)) + x1 * y0 * y2 / ((y1 - y0) * (y1 - y2))
+            + x2 * y0 * y1 / ((y2 - y0) * (y2 - y1)))
 
 
 def run_search(search: Search, probe) -> float:
-    """Runs a search alone against probe(offsets) -> [passed, ...]."""
+    """Runs a search alone against probe(offsets) -> [push-out or None, ...]."""
     while not search.done:
         offsets = search.offsets()
         search.update(offsets, probe(offsets))
@@ -208,8 +288,8 @@ def read_wrdata(path: Path, names: list) -> dict:
 # ngspice in pipe mode
 
 class Session:
-    def __init__(self, folder: Path, deck: str, ngspice="ngspice", timeout=SESSION_TIMEOUT_S):
-        self.folder, self.timeout = Path(folder), timeout
+    def __init__(self, folder: Path, deck: str, ngspice="ngspice", timeout=SESSION_TIMEOUT_S, progress=None):
+        self.folder, self.timeout, self.progress = Path(folder), timeout, progress
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / "deck.sp").write_text(deck)
         (self.folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -266,6 +346,8 @@ class Session:
         # a little past the end, so that a window closing at end_ns lies inside the waveform
         commands += [f"tran 10p {end_ns + 0.05:.6g}n 0 {step_ps:g}p", f"wrdata {file} {' '.join(vectors)}", "destroy all"]
         self.send(commands)
+        if self.progress is not None:
+            self.progress.add(1)
         wave = read_wrdata(self.folder / file, vectors)
         (self.folder / file).unlink()
         return wave
@@ -627,13 +709,20 @@ def watched(spec, group: Group, pin: str, before: int, after: int) -> list:
 
 
 def constraint_transient(session: Session, spec, corner: Corner, kind: str, group: Group, edge: str,
-                         clock_slew: float, data_slew: float, offset) -> dict:
-    """One transient of a setup or hold test; offset None runs the unpressed reference.
+                         clock_slew: float, data_slew: float, copies: list) -> list:
+    """One transient of a setup or hold test, with a copy of the cell for each entry of copies: a dict of
+    pin -> offset (ns), or None for the unpressed reference.
 
-    Setup: the pins move to the new level offset ns before the clock's 50% point and the capture must
-    take it. Hold: the pins are set to the captured level well ahead, and move back offset ns after
-    the clock's 50% point; the capture must keep it. Returns pin -> [(output, clock to output s or None)].
+    Setup: a pin moves to the new level offset ns before the clock's 50% point and the capture must take
+    it. Hold: the pins are set to the captured level well ahead, and a pin moves back offset ns after the
+    clock's 50% point; the capture must keep it. Every copy shares the one clock edge. Returns, for each
+    copy, pin -> [(output, clock to output s or None)].
     """
+    if not copies:
+        raise CharacterisationError(f"{spec.name}: a constraint transient with no copies")
+    for offsets in copies:
+        if offsets is not None and sorted(offsets) != sorted(group.pins):
+            raise CharacterisationError(f"{spec.name}: offsets for {sorted(offsets)}, not {list(group.pins)}")
     vdd, settle, gap = corner.vdd, SETTLE[corner.name], GAP[corner.name]
     clock_ramp, data_ramp = ramp(clock_slew), ramp(data_slew)
     load = spec.loads(corner.name)[2]
@@ -641,49 +730,63 @@ def constraint_transient(session: Session, spec, corner: Corner, kind: str, grou
     first = 0.1
     release = first + FAST_NS + settle
     tail = settle + SETTLE_NS[corner.name][0]
+
+    # The clock edge leaves room for the reference's early data edge in every transient, not only in
+    # those that carry the reference. A setup probe whose data moved 0.24 ns after the flushing clock
+    # fell captured 2 ps faster at tt than one with the late clock edge, and the reference sees the late
+    # edge, so the push-out would depend on which copies shared the transient.
     if kind == "setup":
-        lead = data_ramp / 2 + 2 * settle + 1.0 if offset is None else offset
-        middle = max(release + FAST_NS + gap + clock_ramp / 2, first + FAST_NS + gap + data_ramp / 2 + lead)
-        start, changes = 1 - final, [(middle - lead - data_ramp / 2, data_ramp, final)]
-        captured = final
+        reference_lead = data_ramp / 2 + 2 * settle + 1.0
+        leads = [reference_lead] + [max(offsets.values()) for offsets in copies if offsets is not None]
+        middle = max(release + FAST_NS + gap + clock_ramp / 2, first + FAST_NS + gap + data_ramp / 2 + max(leads))
+        start, captured = 1 - final, final
         end = middle + clock_ramp / 2 + tail
     else:
         flipped = release + FAST_NS + gap
         middle = max(release + FAST_NS + gap + clock_ramp / 2, flipped + FAST_NS + settle + clock_ramp / 2)
-        start, changes = final, [(flipped, FAST_NS, 1 - final)]
-        captured = 1 - final
-        end = middle + clock_ramp / 2 + tail
-        if offset is not None:
-            middle = max(middle, flipped + FAST_NS + gap + data_ramp / 2 - offset)
-            changes.append((middle + offset - data_ramp / 2, data_ramp, final))
-            end = max(middle + clock_ramp / 2, middle + offset + data_ramp / 2) + tail
+        start, captured = final, 1 - final
+        moved = [offset for offsets in copies if offsets is not None for offset in offsets.values()]
+        if moved:
+            middle = max(middle, flipped + FAST_NS + gap + data_ramp / 2 - min(moved))
+        end = max([middle + clock_ramp / 2] + [middle + offset + data_ramp / 2 for offset in moved]) + tail
 
     base = side_state(spec, **dict(group.side))
-    sources = {}
-    for pin in spec.inputs:
-        if pin == "CLK":
-            clock = [(first, FAST_NS, 1), (release, FAST_NS, 0), (middle - clock_ramp / 2, clock_ramp, 1)]
-            sources[source(pin, 0)] = edges(0, clock, vdd)
-        elif pin in group.pins:
-            sources[source(pin, 0)] = edges(start, changes, vdd)
-        else:
-            sources[source(pin, 0)] = edges(base[pin], [], vdd)
-    capacitors = {f"c_{output}_0".lower(): load * 1e-12 for output in spec.outputs}
-    vectors = [node("o", output, 0) for output in spec.outputs]
+    sources, capacitors, vectors = {}, {}, []
+    clock = [(first, FAST_NS, 1), (release, FAST_NS, 0), (middle - clock_ramp / 2, clock_ramp, 1)]
+    for copy, offsets in enumerate(copies):
+        for pin in spec.inputs:
+            if pin == "CLK":
+                sources[source(pin, copy)] = edges(0, clock, vdd)
+            elif pin in group.pins:
+                if kind == "setup":
+                    lead = reference_lead if offsets is None else offsets[pin]
+                    changes = [(middle - lead - data_ramp / 2, data_ramp, final)]
+                else:
+                    changes = [(flipped, FAST_NS, 1 - final)]
+                    if offsets is not None:
+                        changes.append((middle + offsets[pin] - data_ramp / 2, data_ramp, final))
+                sources[source(pin, copy)] = edges(start, changes, vdd)
+            else:
+                sources[source(pin, copy)] = edges(base[pin], [], vdd)
+        capacitors.update({f"c_{output}_{copy}".lower(): load * 1e-12 for output in spec.outputs})
+        vectors += [node("o", output, copy) for output in spec.outputs]
     wave = session.transient(sources, capacitors, end, step_for(load), vectors)
     times = wave["time"]
 
-    result = {}
-    for pin in group.pins:
-        result[pin] = []
-        for output, level in watched(spec, group, pin, 1 - captured, captured):
-            trace = wave[node("o", output, 0)]
-            if abs(trace[-1] / vdd - level) > 0.1:
-                result[pin].append((output, None))
-                continue
-            moment = crossing(times, trace, DELAY_THRESHOLD * vdd, level == 1, (middle - clock_ramp / 2) * 1e-9)
-            result[pin].append((output, None if moment is None else moment - middle * 1e-9))
-    return result
+    results = []
+    for copy in range(len(copies)):
+        result = {}
+        for pin in group.pins:
+            result[pin] = []
+            for output, level in watched(spec, group, pin, 1 - captured, captured):
+                trace = wave[node("o", output, copy)]
+                if abs(trace[-1] / vdd - level) > 0.1:
+                    result[pin].append((output, None))
+                    continue
+                moment = crossing(times, trace, DELAY_THRESHOLD * vdd, level == 1, (middle - clock_ramp / 2) * 1e-9)
+                result[pin].append((output, None if moment is None else moment - middle * 1e-9))
+        results.append(result)
+    return results
 
 
 # jobs
@@ -707,8 +810,10 @@ BRACKETS = {"setup": (-0.1, 0.3), "hold": (-0.3, 0.1)}     # ns at tt, first tab
 BRACKET_SCALE = {"tt": 1.0, "ss": 2.0}
 
 
-def bracket(kind: str, corner: Corner, grid: list, row: int, column: int, slews: tuple) -> tuple:
-    """A search's first bracket: the default at the first point, else around the neighbouring point."""
+def bracket(kind: str, corner: Corner, grid: list, row: int, column: int, slews: tuple, shape=None) -> tuple:
+    """A search's first bracket: the default at the first point, else around the neighbouring point.
+    shape, the other edge's finished grid of the same pin, gives the step to a point with one
+    neighbour."""
     if row == 0 and column == 0:
         low, high = BRACKETS[kind]
         scale = BRACKET_SCALE[corner.name]
@@ -716,45 +821,73 @@ def bracket(kind: str, corner: Corner, grid: list, row: int, column: int, slews:
     if row > 0 and column > 0:
         # constraints move with the two slews nearly independently, so the step seen one row up carries over
         centre = grid[row][column - 1] + grid[row - 1][column] - grid[row - 1][column - 1]
-        half = 0.02 + 0.05 * abs(slews[column] - slews[column - 1])
-    elif column > 0:
-        centre, half = grid[row][column - 1], 0.02 + 0.4 * abs(slews[column] - slews[column - 1])
-    else:
-        centre, half = grid[row - 1][column], 0.02 + 0.4 * abs(slews[row] - slews[row - 1])
+        step = abs(slews[column] - slews[column - 1])
+        return centre - 0.02 - 0.05 * step, centre + 0.02 + 0.05 * step
+    before = (row, column - 1) if column > 0 else (row - 1, column)
+    centre = grid[before[0]][before[1]]
+    if shape is not None:
+        centre += shape[row][column] - shape[before[0]][before[1]]
+    index = max(row, column)
+    half = 0.02 + 0.4 * abs(slews[index] - slews[index - 1])
     return centre - half, centre + half
+
+
+def pushout(found: list, reference: list):
+    """How much later than without pressure the slowest watched output arrived (0.1 is 10%), or None
+    where one never arrived."""
+    unpressed = dict(reference)
+    if sorted(unpressed) != sorted(output for output, _ in found):
+        raise CharacterisationError(f"outputs {sorted(output for output, _ in found)} against a reference of "
+                                    f"{sorted(unpressed)}")
+    if any(delay is None for _, delay in found):
+        return None
+    for output, delay in reference:
+        if delay is None or not delay > 0:
+            raise CharacterisationError(f"{output}: unpressed clock to output of {delay}")
+    return max(delay / unpressed[output] - 1 for output, delay in found)
 
 
 def captured_in_time(found: list, reference: list) -> bool:
     """Every watched output reached its level, no more than PUSHOUT later than without pressure."""
-    unpressed = dict(reference)
-    return all(delay is not None and delay <= (1 + PUSHOUT) * unpressed[output] for output, delay in found)
+    late = pushout(found, reference)
+    return late is not None and late <= PUSHOUT
 
 
 def constraint_job(session: Session, job: Job) -> dict:
+    """A job's setup or hold tables. The reference rides as one more copy in the first transient of each
+    row, so it costs no transient of its own."""
     spec, corner = job.spec, job.corner
     group = groups(spec)[job.group]
     slews = CONSTRAINT_SLEWS[corner.name]
+    copies = copies_for(job)
     grids = {}
     for edge in ("rise", "fall"):
         for pin in group.pins:
             grids[(pin, edge)] = [[None] * len(slews) for _ in slews]
         for row, clock_slew in enumerate(slews):
-            reference = constraint_transient(session, spec, corner, job.kind, group, edge, clock_slew, slews[0], None)
-            for pin, found in reference.items():
-                if any(delay is None for _, delay in found):
-                    raise CharacterisationError(f"{job.name}: {pin} {edge} did not capture with the edge far "
-                                                f"from the clock")
+            reference = None
             for column, data_slew in enumerate(slews):
                 searches = {pin: Search(f"{job.name} {pin} {edge} at ({clock_slew}, {data_slew}) ns",
-                                        *bracket(job.kind, corner, grids[(pin, edge)], row, column, slews))
+                                        *bracket(job.kind, corner, grids[(pin, edge)], row, column, slews,
+                                                 grids.get((pin, "rise")) if edge == "fall" else None))
                             for pin in group.pins}
                 while not all(search.done for search in searches.values()):
-                    leading = next(search for search in searches.values() if not search.done)
-                    offsets = leading.offsets()
+                    count = copies if reference is not None else copies - 1
+                    proposed = {pin: search.offsets(count) for pin, search in searches.items() if not search.done}
+                    # a finished pin sits at its answer in every copy
+                    ladder = [{pin: proposed[pin][index] if pin in proposed else searches[pin].value
+                               for pin in group.pins} for index in range(count)]
                     found = constraint_transient(session, spec, corner, job.kind, group, edge, clock_slew,
-                                                 data_slew, offsets[0])
-                    for pin, search in searches.items():
-                        search.update(offsets, [captured_in_time(found[pin], reference[pin])])
+                                                 data_slew, ([None] if reference is None else []) + ladder)
+                    if reference is None:
+                        reference, found = found[0], found[1:]
+                        for pin, outputs in reference.items():
+                            if any(delay is None for _, delay in outputs):
+                                raise CharacterisationError(f"{job.name}: {pin} {edge} did not capture with the "
+                                                            f"edge far from the clock")
+                    for pin, offsets in proposed.items():
+                        search = searches[pin]
+                        search.update(offsets, [pushout(copy[pin], reference[pin]) for copy in found])
                 for pin, search in searches.items():
                     grids[(pin, edge)][row][column] = search.value
     return {(job.kind, pin, edge): [[value * 1e-9 for value in line] for line in grid]
@@ -766,15 +899,28 @@ def copies_for(job: Job) -> int:
         return len(job.columns)
     if job.kind == "pins":
         return max(len(leakage_states(job.spec)), len(toggle_states(job.spec)))
-    return 1
+    return LADDER + 1
 
 
-def run_job(job: Job, ngspice="ngspice") -> tuple:
+def transient_limit(job: Job) -> int:
+    """Most transients the job can run: a search stops at ROUNDS."""
+    if job.kind == "clock":
+        return len(SLEWS[job.corner.name])
+    if job.kind == "pins":
+        return 1
+    return 2 * len(CONSTRAINT_SLEWS[job.corner.name]) ** 2 * ROUNDS
+
+
+def constraint_points(job: Job) -> int:
+    return 2 * len(CONSTRAINT_SLEWS[job.corner.name]) ** 2 if job.kind in ("setup", "hold") else 0
+
+
+def run_job(job: Job, ngspice="ngspice", progress=None) -> tuple:
     """The job's tables, its transient count and its start and end times."""
     started = time.monotonic()
     copies = copies_for(job)
     extra = leakage_nodesets(job.spec, job.netlist) if job.kind == "pins" else ()
-    session = Session(job.folder, deck(job.spec, job.corner, job.netlist, copies, extra), ngspice)
+    session = Session(job.folder, deck(job.spec, job.corner, job.netlist, copies, extra), ngspice, progress=progress)
     try:
         if job.kind == "clock":
             result = ClockTables()
@@ -788,6 +934,8 @@ def run_job(job: Job, ngspice="ngspice") -> tuple:
             result = constraint_job(session, job)
     finally:
         session.close()
+    if progress is not None:
+        progress.add(jobs=1)
     return result, session.transients, started, time.monotonic()
 
 
@@ -801,6 +949,14 @@ class RegisterResult:
     transients: int
     processes: int
     seconds: float
+    constraint_transients: int = 0
+    constraint_points: int = 0
+
+    @property
+    def per_point(self) -> float:
+        if not self.constraint_points:
+            raise CharacterisationError(f"{self.spec.name} {self.corner.name}: no constraint points")
+        return self.constraint_transients / self.constraint_points
 
 
 def plan(spec, corner: Corner, netlist: Path, work: Path) -> list:
@@ -846,4 +1002,6 @@ def assemble(spec, corner: Corner, jobs: list, runs: list) -> RegisterResult:
         if any(value is None for line in grid for value in line):
             raise CharacterisationError(f"{spec.name} {corner.name}: {key} is missing table points")
     span = max(end for *_, end in runs) - min(start for *_, start, _ in runs)
-    return RegisterResult(spec, corner, clock, pins, constraints, sum(run[1] for run in runs), len(jobs), span)
+    searched = [(job, run) for job, run in zip(jobs, runs) if job.kind in ("setup", "hold")]
+    return RegisterResult(spec, corner, clock, pins, constraints, sum(run[1] for run in runs), len(jobs), span,
+                          sum(run[1] for _, run in searched), sum(constraint_points(job) for job, _ in searched))

@@ -51,17 +51,17 @@ def test_one_pair_more_than_the_gaps_stops_the_flow(tmp_path):
 # pair placement
 
 def test_pair_is_centred_between_two_taps(tmp_path):
-    # row 1 (FS): taps at 33.12 and 60.72 um leave a 59-site gap from 33.58 um; one site each side
+    # row 1 (FS): taps at 33.12 and 60.72 um leave a 59-site gap from 33.58 um, which the pair fills
     status, output = openroad(tmp_path, "place_pair r0 1 1 MX")
     assert status == 0, output
-    assert "place: r0 in row 1 gap 1 at (34040 8160) MX" in output
+    assert "place: r0 in row 1 gap 1 at (33580 8160) MX" in output
 
 
 def test_first_gap_of_a_row_with_a_short_start(tmp_path):
     # row 2 (N): the 30-site span before the tap at 19.32 um is too short, so gap 0 starts at 19.78 um
     status, output = openroad(tmp_path, "place_pair r0 2 0 R0")
     assert status == 0, output
-    assert "place: r0 in row 2 gap 0 at (20240 10880) R0" in output
+    assert "place: r0 in row 2 gap 0 at (19780 10880) R0" in output
 
 
 @pytest.mark.parametrize("row", [0, 10])

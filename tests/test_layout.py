@@ -3,8 +3,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hirail import floorplan, layers, rules, schematic, sizing, template
-from hirail.cells import drsdfp, drxor2
+from hirail import floorplan, layers, lef, rules, schematic, sizing, template
+from hirail.cells import drbuf, drsdfp, drxor2
 from hirail.library import ALL_CELLS, REGISTERS
 from hirail.pcells import Drawing, LayoutError
 
@@ -245,3 +245,36 @@ def test_xor_outputs_keep_room_for_an_mcon_on_an_hd_track(generator, columns):
                 if (db.Region(db.Box(x - drxor2.LANDING, y - across, x + drxor2.LANDING, y + across))
                     & grown).is_empty()]
         assert free, x
+
+
+# output diffusion in the LEF
+
+def test_buffer_output_diffusion_matches_its_drain_strips():
+    # drbufp_1's Y contact is at 0.29 um and the A_N gate at 0.635 um. The diffusion starts 0.125 um
+    # before the contact (licon half width plus licon.5a) and stops at the gate edge, 0.075 um before
+    # the gate, so each row's strip is 0.395 um long, over the 0.45 um nfet and the 0.84 um pfet.
+    drawing = floorplan.draw(drbuf.plan("drbufp_1", {"wn_y": 0.45, "wp_y": 0.84, "wn_yn": 0.45, "wp_yn": 0.84}))
+    assert lef.diffusion_area(drawing, "Y") == pytest.approx(0.395 * (0.45 + 0.84), abs=1e-6)
+
+
+def test_register_output_is_traced_through_its_met1_line():
+    # Q's pin is a slot by the centre line; its drain is 12.5 um away at the output inverter
+    spec = ALL_CELLS["drsdfp_1"]
+    drawing = floorplan.draw(drsdfp.plan(sizing.load(spec.folder / "sizing.toml", spec.parameters)))
+    for net in ("Q", "Q_N"):
+        assert lef.diffusion_area(drawing, net) > 0.3
+
+
+def test_output_without_pin_shapes_fails():
+    drawing = floorplan.draw(drxor2.p_gate(widths()))
+    with pytest.raises(ValueError, match="no pin shapes for Z"):
+        lef.diffusion_area(drawing, "Z")
+
+
+def test_output_touching_no_diffusion_fails():
+    drawing = Drawing.new("bare")
+    template.frame(drawing, 4)
+    box = drawing.box(layers.LI, 500, 500, 670, 1500)
+    drawing.pins["Y"] = [(layers.LI, box)]
+    with pytest.raises(ValueError, match="touches no diffusion"):
+        lef.diffusion_area(drawing, "Y")

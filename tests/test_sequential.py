@@ -1,60 +1,138 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from hirail import liberty, sequential, verilog
+from hirail import characterise, liberty, sequential, verilog
 from hirail.characterise import CORNERS, CharacterisationError
-from hirail.library import CONSTRAINT_SLEWS, REGISTERS, SLEWS
+from hirail.library import CONSTRAINT_SLEWS, REGISTERS, ROOT, SLEWS
 from hirail.sequential import Search, SearchError, run_search
 from test_characterise import fake_ngspice
 
 SPEC = REGISTERS["drsdfp_1"]
 
 
-# searches
+# searches, against made-up push-out curves
 
-def flips_at(threshold):
-    return lambda offsets: [offset >= threshold for offset in offsets]
+def curve(root, tau=0.03, dead=0.03):
+    """Push-out reaching the limit at root, rising as the offset falls, with no capture from dead below it."""
+    def pushout(offset):
+        if offset < root - dead:
+            return None
+        return sequential.PUSHOUT * math.exp((root - offset) / tau)
+    return lambda offsets: [pushout(offset) for offset in offsets]
 
 
-@pytest.mark.parametrize("copies", [1, 6])
-@pytest.mark.parametrize("threshold", [0.1234, -0.0871, 0.45, -0.6])
-def test_search_returns_the_flip_within_its_stop_step(copies, threshold):
+def flat(value):
+    return lambda offsets: [value] * len(offsets)
+
+
+@pytest.mark.parametrize("copies", [1, 2, 3])
+@pytest.mark.parametrize("root", [0.1234, -0.0871, 0.45, -0.6])
+def test_search_returns_the_crossing_within_its_stop_step(copies, root):
     # the bracket holds the first two; the others need widening down or up
-    found = run_search(Search("test", -0.1, 0.3, copies=copies), flips_at(threshold))
-    assert threshold <= found <= threshold + sequential.STOP_NS + 1e-9
+    found = run_search(Search("test", -0.1, 0.3, copies=copies), curve(root))
+    assert root <= found <= root + sequential.STOP_NS + 1e-9
+
+
+@pytest.mark.parametrize("tau", [0.005, 0.05])
+def test_search_copes_with_steep_and_shallow_curves(tau):
+    found = run_search(Search("test", 0.0, 0.4), curve(0.2222, tau=tau, dead=0.01))
+    assert 0.2222 <= found <= 0.2242 + 1e-9
+
+
+def test_search_gives_the_same_answer_with_its_bracket_either_way_round():
+    forward = Search("test", -0.1, 0.3)
+    backward = Search("test", 0.3, -0.1)
+    assert (backward.low, backward.high) == (-0.1, 0.3)
+    assert run_search(forward, curve(0.1234)) == run_search(backward, curve(0.1234))
 
 
 def test_search_just_past_its_stop_step_takes_another_round():
     search = Search("test", 0.0, 1.0, stop=0.002)
-    search.update([0.1, 0.1021], [False, True])
+    search.update([0.1, 0.1021], [0.11, 0.09])
     assert not search.done
-    search.update([0.1019], [False])
+    search.update([0.1019], [0.1001])
     assert search.done and search.value == 0.1021
 
 
-@pytest.mark.parametrize("outcome", [True, False])
-def test_search_that_never_flips_fails(outcome):
+def test_pushout_at_the_limit_passes_and_just_over_fails():
+    search = Search("test", 0.0, 1.0)
+    search.update([0.5, 0.499], [sequential.PUSHOUT, sequential.PUSHOUT + 1e-9])
+    assert search.edges() == (0.499, 0.5)
+
+
+@pytest.mark.parametrize("probe", [flat(0.05), flat(0.3), flat(None)], ids=["always passes", "always late", "never captures"])
+def test_search_on_a_curve_that_never_crosses_the_limit_fails(probe):
     with pytest.raises(SearchError, match="never flipped|no flip"):
-        run_search(Search("test", -0.1, 0.3), lambda offsets: [outcome] * len(offsets))
+        run_search(Search("test", -0.1, 0.3), probe)
+
+
+def test_search_with_the_crossing_beyond_its_reach_fails():
+    with pytest.raises(SearchError, match="no flip within 1"):
+        run_search(Search("test", -0.1, 0.3, reach=1.0), curve(1.5))
 
 
 def test_search_out_of_rounds_fails_rather_than_returning_an_edge():
-    with pytest.raises(SearchError, match="wide after 3"):
-        run_search(Search("test", -0.1, 0.3, rounds=3), flips_at(0.1234))
+    with pytest.raises(SearchError, match="in 1 transients|after 1 transients"):
+        run_search(Search("test", -0.1, 0.3, rounds=1), curve(0.1234))
 
 
-def test_search_ignores_a_pass_below_a_fail():
+def test_search_ignores_a_pass_below_a_fail_in_either_order():
+    for order in ([0.2, 0.3, 0.5], [0.5, 0.3, 0.2]):
+        search = Search("test", 0.0, 1.0)
+        values = {0.2: 0.05, 0.3: 0.2, 0.5: 0.02}
+        search.update(order, [values[offset] for offset in order])
+        assert search.edges() == (0.3, 0.5)
+
+
+def test_search_places_its_copies_around_the_fitted_crossing():
     search = Search("test", 0.0, 1.0)
-    search.update([0.2, 0.3, 0.5], [True, False, True])
-    assert search.edges() == (0.3, 0.5)
+    search.update([0.10, 0.12], [0.2, 0.05])
+    # log push-out falls from ln 2 to -ln 2 above and below the limit, so it crosses at 0.11
+    assert search.offsets(2) == [0.109, 0.111]
+    assert search.offsets(3) == [0.108, 0.11, 0.112]
 
 
-def test_search_refuses_mismatched_outcomes_and_empty_brackets():
-    with pytest.raises(SearchError):
-        Search("test", 0.3, 0.3)
-    with pytest.raises(SearchError):
-        Search("test", 0.0, 1.0).update([0.1, 0.2], [True])
+def test_search_without_a_fit_crowds_towards_a_measured_end():
+    search = Search("test", 0.0, 1.0)
+    search.update([0.1, 0.5], [None, 0.05])
+    assert search.offsets(3) == [0.45, 0.4, 0.3][::-1]
+    search = Search("test", 0.0, 1.0)
+    search.update([0.1, 0.5], [None, 0.001])
+    assert search.offsets(3) == [0.2, 0.3, 0.4]
+
+
+def test_search_refuses_garbled_input():
+    for low, high in ((0.3, 0.3), (0.3, 0.301), (float("nan"), 0.3), (None, 0.3)):
+        with pytest.raises(SearchError):
+            Search("test", low, high)
+    search = Search("test", 0.0, 1.0)
+    with pytest.raises(SearchError, match="2 offsets"):
+        search.update([0.1, 0.2], [0.05])
+    for pushout in (float("nan"), float("inf"), "0.05"):
+        with pytest.raises(SearchError, match="not a number"):
+            search.update([0.1], [pushout])
+    with pytest.raises(SearchError, match="not a number"):
+        search.update([float("nan")], [0.05])
+    with pytest.raises(SearchError, match="no copies"):
+        search.offsets(0)
+
+
+def test_pushout_is_that_of_the_later_output_in_both_orders():
+    reference = [("Q", 100e-12), ("Q_N", 120e-12)]
+    for found in ([("Q", 105e-12), ("Q_N", 132e-12)], [("Q_N", 132e-12), ("Q", 105e-12)]):
+        assert sequential.pushout(found, reference) == pytest.approx(0.1)
+    assert sequential.pushout([("Q", 112e-12), ("Q_N", 120e-12)], reference) == pytest.approx(0.12)
+    assert sequential.pushout([("Q", None), ("Q_N", 120e-12)], reference) is None
+
+
+def test_pushout_refuses_a_missing_or_garbled_reference():
+    with pytest.raises(CharacterisationError, match="against a reference"):
+        sequential.pushout([("Q", 100e-12), ("Q_N", 100e-12)], [("Q", 100e-12)])
+    for bad in (None, 0.0, -1e-12):
+        with pytest.raises(CharacterisationError, match="unpressed"):
+            sequential.pushout([("Q", 100e-12)], [("Q", bad)])
 
 
 def test_pushout_limit_in_both_orders():
@@ -63,6 +141,70 @@ def test_pushout_limit_in_both_orders():
     assert not sequential.captured_in_time([("Q", 110.1e-12), ("Q_N", 120e-12)], reference)
     assert not sequential.captured_in_time([("Q", 100e-12), ("Q_N", 132.1e-12)], reference)
     assert not sequential.captured_in_time([("Q", None), ("Q_N", 120e-12)], reference)
+
+
+def test_progress_prints_jobs_and_transients_by_count(capsys):
+    progress = characterise.Progress(jobs=2, transients=300, every=100)
+    progress.add(99)
+    assert capsys.readouterr().out == ""
+    progress.add(1)
+    progress.add(5, jobs=1)
+    assert capsys.readouterr().out.splitlines() == ["lib: 0/2 jobs, 100/300 transients",
+                                                     "lib: 1/2 jobs, 105/300 transients"]
+
+
+def test_constraint_jobs_count_their_points_and_limit():
+    jobs = sequential.plan(SPEC, CORNERS["ss"], Path(__file__), Path("unused"))
+    searched = [job for job in jobs if job.kind in ("setup", "hold")]
+    assert len(searched) == 6
+    assert sum(sequential.constraint_points(job) for job in jobs) == 108
+    assert sequential.transient_limit(searched[0]) == 18 * sequential.ROUNDS
+    assert sum(sequential.transient_limit(job) for job in jobs if job.kind == "clock") == 7 * 3
+
+
+# one table point against a plain bisection in ngspice, about 25 s
+
+def test_search_matches_a_fine_bisection_on_the_extracted_register(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "drsdfp_1.spice"
+    assert netlist.is_file(), "run make first"
+    corner, kind, edge = CORNERS["tt"], "setup", "rise"
+    group = sequential.groups(SPEC)["D"]
+    slew = CONSTRAINT_SLEWS["tt"][0]
+
+    def run(session, copies):
+        return sequential.constraint_transient(session, SPEC, corner, kind, group, edge, slew, slew, copies)
+
+    # the search as the characteriser runs it, the reference riding in its first transient
+    copies = sequential.LADDER + 1
+    session = sequential.Session(tmp_path / "search", sequential.deck(SPEC, corner, netlist, copies))
+    try:
+        search = Search("D", *sequential.bracket(kind, corner, [[None]], 0, 0, CONSTRAINT_SLEWS["tt"]))
+        reference = None
+        while not search.done:
+            offsets = search.offsets(copies if reference else copies - 1)
+            found = run(session, ([] if reference else [None]) + [{"D": offset, "D_N": offset} for offset in offsets])
+            if reference is None:
+                reference, found = found[0], found[1:]
+            search.update(offsets, [sequential.pushout(copy["D"], reference["D"]) for copy in found])
+    finally:
+        session.close()
+
+    # one copy, one offset a transient, halving to 0.25 ps on pass or fail
+    session = sequential.Session(tmp_path / "bisection", sequential.deck(SPEC, corner, netlist, 1))
+    try:
+        alone = run(session, [None])[0]["D"]
+        low, high = 0.0, 0.4
+        assert not sequential.captured_in_time(run(session, [{"D": low, "D_N": low}])[0]["D"], alone)
+        assert sequential.captured_in_time(run(session, [{"D": high, "D_N": high}])[0]["D"], alone)
+        while high - low > 0.00025:
+            middle = (low + high) / 2
+            if sequential.captured_in_time(run(session, [{"D": middle, "D_N": middle}])[0]["D"], alone):
+                high = middle
+            else:
+                low = middle
+    finally:
+        session.close()
+    assert abs(search.value - high) <= sequential.STOP_NS
 
 
 # the register's function

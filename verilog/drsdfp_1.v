@@ -13,12 +13,12 @@ module drsdfp_1 (CLK, D, D_N, SE, SI, SI_N, Q, Q_N);
     assign Q = ~state_b;
     assign Q_N = ~state_a;
     specify
-        (posedge CLK => (Q -: D_N)) = (0.2547, 0.2798);
-        (posedge CLK => (Q_N -: D)) = (0.2547, 0.2798);
-        $setuphold(posedge CLK, D, 0.4020, -0.1809);
-        $setuphold(posedge CLK, D_N, 0.4020, -0.1809);
-        $setuphold(posedge CLK, SE, 0.3731, -0.1857);
-        $setuphold(posedge CLK, SI, 0.3835, -0.2466);
-        $setuphold(posedge CLK, SI_N, 0.3835, -0.2466);
+        (posedge CLK => (Q -: D_N)) = (0.2830, 0.3152);
+        (posedge CLK => (Q_N -: D)) = (0.2831, 0.3152);
+        $setuphold(posedge CLK, D, 0.4127, -0.1781);
+        $setuphold(posedge CLK, D_N, 0.4124, -0.1781);
+        $setuphold(posedge CLK, SE, 0.3848, -0.1838);
+        $setuphold(posedge CLK, SI, 0.3908, -0.2556);
+        $setuphold(posedge CLK, SI_N, 0.3910, -0.2552);
     endspecify
 endmodule

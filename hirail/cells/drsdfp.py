@@ -3,10 +3,12 @@
 Flip-flop b is drawn from the cell's centre line to the right, and flip-flop a is its mirror image, so
 the two have the same wiring. The scan enable inverters share the supply contact on the centre line and
 one poly bridge with the SE pin. From the centre outwards each flip-flop holds its scan enable
-inverter, the scan mux, its scan inverter, its CLK and clock inverters, the master, the slave and the
-output inverter. The mux's select columns carry different nets in the two rows, so each has a pad
-below the band for its nfet and one above it for its pfet. No met1 runs over a pin at the band's
-track, so that the router can land a via on every pin.
+inverter, a pin column, the scan mux, its scan inverter, its CLK and clock inverters, the master, the
+slave and the output inverter. The pin column is one li1 track 0.92 um from the centre line, so each
+rail pair's pins are 4 sites apart: Q at the lowest met1 track, D in the band and SI at the fifth
+track. Q comes back to it on met1 from the output inverter at the cell's end, and SI from the scan
+inverter. The mux's select columns carry different nets in the two rows, so each has a pad below the
+band for its nfet and one above it for its pfet.
 """
 
 from hirail import layers
@@ -29,6 +31,13 @@ LOW_NFET_MAX = LOW - 85 - 190 - t.NDIFF_BOTTOM
 M510, M850, M1190, M1530, M1870, M2210 = 510, 850, 1190, 1530, 1870, 2210
 SEB_LINE = M1530
 HALF = 85
+# pin column: its track, and the half height of the met1 landings there, which take a via1
+SLOT = 920
+LANDING = 130
+# The mux moves out by SHIFT so that its supply strips keep li.3 from the pin column. SI's pad above the
+# band needs SI_ROOM more before the next supply contact (licon.9 to the wider pfet beyond it).
+SHIFT = 310
+SI_ROOM = 90
 
 
 class Core:
@@ -121,26 +130,27 @@ def front(core: Core, w: dict, side: str, centre: int) -> dict:
     # scan mux: the first select column takes seb below and SE above. In the scan leg the select device
     # sits next to mx and the sib device at the rail, so that with SE low the stack's inner node follows
     # sib alone and not D (1.2% of balance when the two were the other way round).
-    s1 = seb_v + 520
+    s1 = seb_v + 520 + SHIFT
     g1 = s1 + 215
     g2 = g1 + 420
     mx_v = g2 + 340
-    g3 = mx_v + 340
+    g3 = mx_v + 380
     g4 = g3 + 420
     s2 = g4 + 215
-    core.contact(s1, "VGND", "VPWR")
+    # The VGND strip stops low, and seb reaches its pad 0.08 um lower than the pad, so that D's pin can
+    # take an mcon in the band above them.
+    core.contact(s1, "VGND", "VPWR", n_to=510)
     core.contact(mx_v, mx, mx, vertical=mx)
     core.contact(s2, "VGND", "VPWR")
     core.gate(g1, seb, "n", high=LOW + 75)
     core.gate(g1, "SE", "p", low=TOP - 75)
     core.pad(g1 - 60, seb, LOW, tall=False)
-    core.li(seb, seb_v - HALF, LOW - HALF, g1 - 60, LOW + HALF)
+    core.li(seb, seb_v - HALF, LOW - HALF - 80, g1 - 60, LOW + HALF - 80)
     core.poly("SE", se_g - 75, TOP - 75, g1 + 75, TOP + 75)
     core.gate(g2, d)
-    core.pad(g2, d, band)
-    if not on_track(g2, centre):
-        # the tab keeps li.3 above the seb pad's li1
-        core.li(d, track_near(g2, centre, -1) - HALF, band - 5, g2, band + 165, pin=True)
+    core.pad(g2, d, band, pin=False)
+    core.li(d, SLOT - HALF, band - HALF, SLOT + HALF, band + 165, pin=True)
+    core.li(d, SLOT + HALF, band - 5, g2, band + 165)
     core.gate(g3, "SE", "n", high=LOW + 165)
     core.gate(g3, seb, "p", low=TOP - 165)
     core.pad(g3, "SE", LOW, pin=False)
@@ -151,15 +161,12 @@ def front(core: Core, w: dict, side: str, centre: int) -> dict:
     core.gate(g4, sib)
     core.poly(sib, g4, band - 165, s2, band + 165)
     core.pad(s2, sib, band, pin=False)
-    # mx leaves on met1 a little to the left of its column, clear of the select pads' mcons
-    for y in (M510, M1870):
-        core.li(mx, mx_v - 205, y - HALF, mx_v, y + HALF)
-        core.via(mx, mx_v - 120, y)
+    core.via(mx, mx_v, M1190)
 
     # scan inverter and CLK inverter around one supply contact, the scan inverter's output towards the mux
     sib_v = s2 + 520
     si_g = sib_v + 340
-    s3 = si_g + 215
+    s3 = si_g + 215 + SI_ROOM
     clk_g = s3 + 340
     ckb_v = clk_g + 340
     core.island("n", s1, s2, [(s1, w["wn_mux"])])
@@ -169,9 +176,14 @@ def front(core: Core, w: dict, side: str, centre: int) -> dict:
         core.island(row, sib_v, ckb_v, [(sib_v, left), (step(si_g, clk_g, left, right), right)])
     core.contact(sib_v, sib, sib, vertical=sib)
     core.gate(si_g, si)
-    core.pad(si_g, si, band)
-    if not on_track(si_g, centre):
-        core.li(si, si_g, band - HALF, track_near(si_g, centre, 1) + HALF, band + HALF, pin=True)
+    # SI rises to its own line, which runs in to the pin column
+    core.pad(si_g, si, TOP, pin=False)
+    core.via(si, si_g, TOP + 80)
+    core.met1(si, si_g - 70, TOP + 80, si_g + 70, M1870)
+    core.line(si, SLOT, si_g + 70, M1870)
+    core.li(si, SLOT - 235, M1870 - HALF, SLOT + HALF, M1870 + 110, pin=True)
+    core.via(si, SLOT, M1870)
+    core.met1(si, SLOT - 145, M1870 - LANDING, SLOT + 285, M1870 + LANDING, pin=True)
     core.li(sib, s2, band - HALF, sib_v, band + HALF)
     core.contact(s3, "VGND", "VPWR")
     core.contact(ckb_v, ckb, ckb, vertical=ckb)
@@ -197,7 +209,15 @@ def front(core: Core, w: dict, side: str, centre: int) -> dict:
     core.via(ckb, ckb_g, M1530)
     core.li(ck, ck_v - 205, M1190 - HALF, ck_v, M1190 + HALF)
     core.via(ck, ck_v - 120, M1190)
-    return {"clk": clk_g, "ck": ck_v, "ckb": ckb_v, "mx": mx_v, "se": g3, "start": start, "centre": centre}
+    # mx leaves the mux on one line and splits beyond the select pads: down to M850 for the master's
+    # nfet side, up to M1870 for its pfet side. M510 stays free for Q.
+    x_n = g3 + 145 + 140 + 70
+    x_p = si_g + 450
+    core.line(mx, mx_v, x_p + 70, M1190)
+    core.met1(mx, x_n - 70, M850 - 70, x_n + 70, M1190 + 70)
+    core.met1(mx, x_p - 70, M1190 - 70, x_p + 70, M1870 + 70)
+    return {"x_n": x_n, "x_p": x_p, "clk": clk_g, "ck": ck_v, "ckb": ckb_v, "mx": mx_v, "se": g3, "start": start,
+            "centre": centre}
 
 
 def latches(core: Core, w: dict, side: str, at: dict):
@@ -209,7 +229,7 @@ def latches(core: Core, w: dict, side: str, at: dict):
     # master: the ckb and ck columns each join a pass device and a feedback device
     vs4 = at["start"]
     gp = vs4 + 340
-    xg = gp + 420
+    xg = gp + 430
     mx_n, m1_v = xg - 215, xg + 340
     yg = m1_v + 340
     mx_p = yg + 215
@@ -227,10 +247,13 @@ def latches(core: Core, w: dict, side: str, at: dict):
     core.gate(yg, ck)
     core.gate(gn, m2, "n", high=band + 165)
     core.gate(h, m1)
-    core.drop(mx, mx_n, M510)
+    # mx_n's stub turns right to M850, clear of m2's riser beside it
+    core.li(mx, mx_n - HALF, 425, mx_n + 210, 595)
+    core.li(mx, mx_n + 40, 425, mx_n + 210, M850 + HALF)
+    core.via(mx, mx_n + 125, M850)
+    core.line(mx, at["x_n"], mx_n + 125, M850)
     core.drop(mx, mx_p, M1870)
-    core.line(mx, at["mx"] - 120, mx_n, M510)
-    core.line(mx, at["mx"] - 120, mx_p, M1870)
+    core.line(mx, at["x_p"], mx_p, M1870)
     # m2's lone pfet gate takes its pad below the band, clear of the ckb pad above it
     core.pad(gp, m2, LOW)
     core.riser(m2, gp, LOW, M2210)
@@ -302,12 +325,18 @@ def latches(core: Core, w: dict, side: str, at: dict):
     # output inverter
     vs9 = s2n + 520
     og = vs9 + 215
-    # Q's vertical moves out until its li1 covers a track
-    q_v = max(og + 340, track_near(og + 340 - 75, at["centre"], 1) - 75)
+    # Q's contact keeps its line's mcon clear of s1's landing; Q runs back on M510 to the pin column
+    q_v = og + 380
     core.island("n", vs9, q_v, [(vs9, w["wn_out"])])
     core.island("p", vs9, q_v, [(vs9, w["wp_out"])])
     core.contact(vs9, "VGND", "VPWR", p_from=1605)
-    core.contact(q_v, q, q, vertical=q)
+    core.contact(q_v, q, q)
+    core.li(q, q_v - HALF, 255, q_v + HALF, 2465)
+    core.via(q, q_v, M510)
+    core.line(q, SLOT, q_v, M510)
+    core.li(q, SLOT - 235, M510 - 110, SLOT + HALF, M510 + HALF, pin=True)
+    core.via(q, SLOT, M510)
+    core.met1(q, SLOT - 145, M510 - LANDING, SLOT + 285, M510 + LANDING, pin=True)
     core.gate(og, s1)
     core.pad(og, s1, band)
     core.li(s1, og - HALF, M850 - HALF, og + HALF, band)

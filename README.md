@@ -44,7 +44,7 @@ not built yet.
 | drxor2n_1 | Y = A xor B, inputs precharge to 1, outputs to 0 | 12 sites | drawn and characterised |
 | drbufp_1 | Y = A, inputs precharge to 0, outputs to 1 | 4 sites | drawn, sized by the loop and characterised |
 | drbufn_1 | Y = A, inputs precharge to 1, outputs to 0 | 4 sites | drawn and characterised |
-| drsdfp_1 | scan register pair: Q = D, or SI when SE, at CLK rise; Q = Q_N = 0 after a flush or a scanned flush | 57 sites | drawn and characterised |
+| drsdfp_1 | scan register pair: Q = D, or SI when SE, at CLK rise; Q = Q_N = 0 after a flush or a scanned flush | 59 sites | drawn and characterised |
 
 Each has an energy-balance bench (balance_CELL). What signoff passes for each cell, and everything
 still open (the rest of the planned library, the cells the loop has not sized and any figure not met),
@@ -55,7 +55,8 @@ is on `signoff/pending` and in the library guide, doc/library.rst.
 `make block` places and routes drfl_pipe4 (block/) with OpenROAD-flow-scripts from `$FLOW_HOME` on the
 sky130hd platform, with our LEF, tt Liberty and GDS added. The block is a 4-bit stage between register
 pairs: x = d xor k in drxor2p_1, then x[i] xor x[i+1] in drxor2n_1 (drbufn_1 for bit 3), then drbufp_1
-into the output pairs. Its twelve drsdfp_1 form one scan chain from si, si_n to q[3], q_n[3]. The flow
+into the output pairs. Its twelve drsdfp_1 form one scan chain from si, si_n to q[3], q_n[3], placed by
+block/place.tcl, and block/io.tcl puts the two ports of every rail pair side by side. The flow
 runs on 2 threads with a fixed seed, writes only under build/block, and sends what it prints to
 build/block/flow.txt. `make test` depends on it, so CI routes the block from source on every landing.
 
