@@ -322,9 +322,9 @@ each other. A part that is not built yet is named in the last column, and its ch
      - signoff liberty, arcs and rebuilt.
    * - P4
      - low
-     - The plan says the output inverters of both flip-flops sit together. In this layout they stay at
-       the cell's ends and only the pins come together.
-     - The library guide describes the pin column and the Q line. The plan's wording is left to the
+     - Hirail architecture, Register pairs, has the output inverters of both flip-flops together. In this
+       layout they stay at the cell's ends and only the pins come together.
+     - The library guide describes the pin column and the Q line. That section's wording is left to the
        drsdfp_2 change, which P1 may turn to inverters that do sit together.
      - None; a note.
 

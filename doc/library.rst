@@ -215,7 +215,11 @@ the inner node was charged from mx as D and sib together decided.
 The cell is 59 sites wide (27.14 um), the widest cell that fits between the sky130hd flow's taps in a
 block's inner rows (RB4), against 21 for sky130_fd_sc_hd__sdfxtp_1, which is one flip-flop of 32
 devices. Note that it does not fit a block's first and last rows, whose taps stand 13.8 um apart.
-CLOCK_TO_Q_TEXT
+At ss, with a 0.0531 ns clock slew and 2.68 fF, clock to Q is 429 ps rising and 479 ps falling,
+interpolated in the committed ss Liberty (built at commit bbbc96e), against 616 ps and 564 ps in the
+kit's Liberty for sdfxtp_1. At tt, with 3.44 fF, it is 283 ps and 315 ps. The 57-site layout's Liberty
+(commit 1ebbb5f) gave 386 and 424 ps at ss and 255 and 280 ps at tt. Most of the difference is Q's line
+back to the pin column.
 
 Flip-flop b is drawn from the centre line to the right and a is its mirror image, so the two have the
 same wiring. From the centre outwards each flip-flop holds its scan enable inverter, a pin column, the
@@ -595,9 +599,10 @@ into the second pair's scan inputs, which counts as the cell's. So the drivers' 
 drivers only. The clock source's own charge is not counted, but the cell's clock buffers draw from the
 cell's supply and count in every cycle.
 
-In signoff's run of balance_drsdfp_1 on the extracted netlist of the 57-site layout (built at commit
-1ebbb5f), the spread was 0.201% at tt and 0.207% at ss (the cell alone gave the same), with 154 fC per
-cycle at tt and 138 fC at ss. Exactly one flip-flop changes in each capture, and the two flip-flops are
+In signoff's run of balance_drsdfp_1 on the extracted netlist of the 59-site layout, in CI at commit
+bbbc96e (8 cores), the spread was 0.181% at tt and 0.191% at ss (the cell alone gave the same), with
+163 fC per cycle at tt and 146 fC at ss. The 57-site layout (commit 1ebbb5f) gave 0.201% and 0.207%,
+with 154 fC and 138 fC. Exactly one flip-flop changes in each capture, and the two flip-flops are
 mirror images with their own clock buffers, so the charge barely depends on the code.
 
 The scan stacks' order was set by the same bench. On the schematic netlist with the scan inverters and
@@ -985,105 +990,155 @@ below are also compared with (C1 - C2) x VDD of their rails from the routed bloc
 where C1 is the rail that a 1 charges. The eight data and operand bits and the three y/z/q groups come
 within 15% of it, so the figures are in fC per bit with the right sign.
 
-Run: the bench's command with signoff's tt and ss settings, side by side and one ngspice thread each,
-on the routed block of the build at commit 9a48be3. Both corners gave 0 mismatches. tt took 142 s and ss
-137 s, and signoff sim at tt gave the same figures in 3 min 10 s.
+We ran the bench on the block before and after drsdfp_1's pin column (Routed rail pairs, below).
+Before: the bench's command with signoff's tt and ss settings, side by side and one ngspice thread each,
+on the block as routed for commit 9a48be3, in 142 s (tt) and 137 s (ss), and signoff sim at tt gave the
+same figures in 3 min 10 s. After: signoff run in CI at commit bbbc96e (8 cores). Every run gave 0
+mismatches over 64 cycles.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt
-     - ss
+     - before, tt
+     - before, ss
+     - after, tt
+     - after, ss
    * - pairs fitted
+     - 31
+     - 31
      - 31
      - 31
    * - mean charge per cycle
      - 1104.89 fC
      - 991.31 fC
+     - 1157.93 fC
+     - 1038.37 fC
    * - standard deviation of the pair charge
      - 20.53 fC
      - 18.10 fC
+     - 4.33 fC
+     - 3.89 fC
    * - share explained (adjusted)
      - 0.99998 (0.99995)
      - 0.99997 (0.99993)
-   * - largest coefficient
-     - -14.47 fC (y2/z2/q2), standard error 0.08 fC
-     - -12.73 fC (y2/z2/q2), standard error 0.09 fC
+     - 0.99944 (0.99887)
+     - 0.99916 (0.99832)
+   * - largest coefficient, its standard error
+     - -14.47 fC (y2/z2/q2), 0.08 fC
+     - -12.73 fC (y2/z2/q2), 0.09 fC
+     - 5.30 fC (k3), 0.07 fC
+     - 4.75 fC (k3), 0.08 fC
 
 .. list-table::
    :header-rows: 1
 
    * - column
-     - tt (fC)
-     - (C1 - C2) x 1.8 V (fC)
-     - ss (fC)
+     - before, tt (fC)
+     - (C1 - C2) x 1.8 V before (fC)
+     - before, ss (fC)
+     - after, tt (fC)
+     - after, ss (fC)
    * - d0
      - -4.90
      - -5.11
      - -4.52
+     - -1.65
+     - -1.52
    * - d1
      - -11.30
      - -11.47
      - -9.98
+     - 2.36
+     - 2.05
    * - d2
      - -9.75
      - -9.88
      - -8.60
+     - -1.56
+     - -1.41
    * - d3
      - -6.98
      - -7.40
      - -6.08
+     - -1.97
+     - -1.91
    * - k0
      - -9.27
      - -9.49
      - -8.23
+     - -0.71
+     - -0.67
    * - k1
      - -12.70
      - -14.15
      - -11.26
+     - 1.37
+     - 1.16
    * - k2
      - -9.68
      - -10.40
      - -8.45
+     - -1.29
+     - -1.14
    * - k3
      - -7.22
      - -7.85
      - -6.06
+     - 5.30
+     - 4.75
    * - x0
      - 0.69
      - 0.88
      - 0.70
+     - 0.20
+     - 0.21
    * - x1
      - -2.03
      - -1.67
      - -1.89
+     - 4.66
+     - 4.02
    * - x2
      - -2.36
      - -1.87
      - -1.92
+     - -2.08
+     - -1.77
    * - x3/y3/z3/q3
      - -3.42
      - -2.88
      - -2.91
+     - -0.77
+     - -0.80
    * - y0/z0/q0
      - -12.71
      - -12.71
      - -11.28
+     - -0.07
+     - -0.03
    * - y1/z1/q1
      - -9.86
      - -9.99
      - -8.77
+     - -1.47
+     - -1.29
    * - y2/z2/q2
      - -14.47
      - -14.54
      - -12.73
+     - -0.89
+     - -0.75
 
 Nearly all of the data-dependent charge is the routed capacitance difference between the rails of a
-pair. The register outputs (rd, rk and ro, the largest part of each y/z/q group) give about 5 to 13 fC
-a bit at tt, because Q and Q_N leave drsdfp_1 at its two ends and Q_N carries more wiring on eleven of
-the twelve pairs (layout:drsdfp_1_output_ends on signoff/pending). These are the figures before that
-is fixed.
+pair. Before, the register outputs (rd, rk and ro, the largest part of each y/z/q group) gave 5 to 13 fC
+a bit at tt, because Q and Q_N left drsdfp_1 at its two ends and Q_N carried more wiring on eleven of
+the twelve pairs. With the pin column the standard deviation fell by a factor of 4.7 at tt and the
+largest coefficient by 2.7. What is left follows the pairs that still miss 20% after routing: k3 is
+rk3's pair (6.56 against 3.82 fF, 4.9 fC at 1.8 V against the fitted 5.30 fC) and x1 is xp1's output
+(9.17 against 6.41 fF). The mean rose by 53 fC a cycle at tt, partly because each pair's Q and SI lines
+add about 4 fF to the rail that rises. We aim for 3 fC a bit, so the largest coefficient stands on signoff/pending as
+block:leakage_per_bit.
 
 Routed rail pairs
 ~~~~~~~~~~~~~~~~~
@@ -1094,186 +1149,102 @@ and prints each rail pair's capacitances and their mismatch, 100 x abs(C1 - C2) 
 `make block` writes the table to build/block/rail_pairs.txt. The capacitance is the net's total in the
 SPEF (wire to ground and coupling to other nets), without pin capacitance.
 
-Run: `make block` in CI on commit f15ba98 (build/block/rail_pairs.txt).
+The register pairs before and after the pin column, from two runs of `make block`: before, the block as
+routed for commit 9a48be3, with Q and Q_N at the cell's two ends, and after, CI at commit bbbc96e
+(8 cores), which also snakes the scan chain through the rows and puts the
+two ports of each pair side by side (block/place.tcl and block/io.tcl).
 
 .. list-table::
    :header-rows: 1
 
    * - pair
      - rails
-     - C1 (fF)
-     - C2 (fF)
-     - mismatch
-   * - rk1 Q/Q_N
-     - qk1, qk1_n
-     - 1.72
-     - 7.58
-     - 126.0%
-   * - ro1 Q/Q_N
-     - q[1], q_n[1]
-     - 1.94
-     - 7.55
-     - 118.4%
-   * - rd1 Q/Q_N
-     - qd1, qd1_n
-     - 2.60
-     - 9.47
-     - 113.8%
-   * - ro2 Q/Q_N
-     - q[2], q_n[2]
-     - 3.17
-     - 9.52
-     - 100.2%
-   * - rd2 Q/Q_N
-     - qd2, qd2_n
-     - 3.96
-     - 10.97
-     - 94.0%
-   * - rk2 Q/Q_N
-     - qk2, qk2_n
-     - 4.02
-     - 9.99
-     - 85.1%
-   * - rk0 Q/Q_N
-     - qk0, qk0_n
-     - 4.91
-     - 11.76
-     - 82.2%
-   * - ro0 Q/Q_N
-     - q[0], q_n[0]
-     - 3.72
-     - 8.83
-     - 81.5%
-   * - rd0 Q/Q_N
+     - Q, Q_N before (fF)
+     - before
+     - Q, Q_N after (fF)
+     - after
+   * - rd0
      - qd0, qd0_n
-     - 2.87
-     - 6.74
-     - 80.5%
-   * - bp1 Y/Y_N
-     - z1, z1_n
-     - 1.58
-     - 0.77
-     - 68.6%
-   * - rd3 Q/Q_N
+     - 3.75, 6.59
+     - 54.8%
+     - 5.73, 6.79
+     - 16.8%
+   * - rd1
+     - qd1, qd1_n
+     - 2.49, 8.86
+     - 112.2%
+     - 4.40, 3.30
+     - 28.6%
+   * - rd2
+     - qd2, qd2_n
+     - 3.99, 9.48
+     - 81.5%
+     - 6.43, 7.49
+     - 15.3%
+   * - rd3
      - qd3, qd3_n
-     - 8.53
-     - 16.37
-     - 63.0%
-   * - port d[0]/d_n[0]
-     - d[0], d_n[0]
-     - 2.23
-     - 1.16
-     - 62.8%
-   * - ro3 Q/Q_N
-     - q[3], q_n[3]
-     - 1.15
-     - 0.63
-     - 58.8%
-   * - port d[2]/d_n[2]
-     - d[2], d_n[2]
-     - 2.32
-     - 1.37
-     - 51.5%
-   * - port si/si_n
-     - si, si_n
-     - 1.07
-     - 1.81
-     - 51.3%
-   * - port k[3]/k_n[3]
-     - k[3], k_n[3]
-     - 2.94
-     - 4.81
-     - 48.4%
-   * - rk3 Q/Q_N
+     - 10.19, 14.30
+     - 33.5%
+     - 5.17, 6.57
+     - 23.7%
+   * - rk0
+     - qk0, qk0_n
+     - 5.37, 10.64
+     - 65.9%
+     - 7.67, 8.28
+     - 7.6%
+   * - rk1
+     - qk1, qk1_n
+     - 2.01, 9.87
+     - 132.3%
+     - 6.33, 5.81
+     - 8.6%
+   * - rk2
+     - qk2, qk2_n
+     - 3.91, 9.69
+     - 85.0%
+     - 6.99, 7.97
+     - 13.1%
+   * - rk3
      - qk3, qk3_n
-     - 8.31
-     - 12.26
-     - 38.3%
-   * - bp0 Y/Y_N
-     - z0, z0_n
-     - 1.67
-     - 1.16
-     - 35.8%
-   * - bp3 Y/Y_N
-     - z3, z3_n
-     - 1.68
-     - 1.17
-     - 35.7%
-   * - xp0 Y/Y_N
-     - x0, x0_n
-     - 1.88
-     - 2.63
-     - 33.3%
-   * - xn1 Y/Y_N
-     - y1, y1_n
-     - 2.55
-     - 1.89
-     - 30.0%
-   * - port k[0]/k_n[0]
-     - k[0], k_n[0]
-     - 2.12
-     - 2.83
-     - 28.7%
-   * - bn3 Y/Y_N
-     - y3, y3_n
-     - 1.38
-     - 1.10
-     - 22.7%
-   * - bp2 Y/Y_N
-     - z2, z2_n
-     - 0.82
-     - 0.66
-     - 20.9%
-   * - port d[3]/d_n[3]
-     - d[3], d_n[3]
-     - 2.89
-     - 3.55
-     - 20.4%
-   * - port k[2]/k_n[2]
-     - k[2], k_n[2]
-     - 3.22
-     - 2.68
-     - 18.3%
-   * - xn0 Y/Y_N
-     - y0, y0_n
-     - 1.17
-     - 1.34
-     - 13.8%
-   * - xp3 Y/Y_N
-     - x3, x3_n
-     - 3.52
-     - 3.09
-     - 12.9%
-   * - port d[1]/d_n[1]
-     - d[1], d_n[1]
-     - 1.18
-     - 1.34
-     - 12.3%
-   * - xp1 Y/Y_N
-     - x1, x1_n
-     - 3.24
-     - 2.99
-     - 7.9%
-   * - xn2 Y/Y_N
-     - y2, y2_n
-     - 2.43
-     - 2.56
-     - 5.0%
-   * - xp2 Y/Y_N
-     - x2, x2_n
-     - 2.15
-     - 2.20
-     - 2.2%
-   * - port k[1]/k_n[1]
-     - k[1], k_n[1]
-     - 1.97
-     - 1.94
-     - 1.6%
+     - 7.17, 11.53
+     - 46.7%
+     - 6.56, 3.82
+     - 52.8%
+   * - ro0
+     - q[0], q_n[0]
+     - 3.35, 8.53
+     - 87.3%
+     - 9.12, 8.70
+     - 4.7%
+   * - ro1
+     - q[1], q_n[1]
+     - 1.92, 7.55
+     - 119.0%
+     - 4.82, 4.89
+     - 1.4%
+   * - ro2
+     - q[2], q_n[2]
+     - 3.15, 9.80
+     - 102.6%
+     - 7.21, 8.68
+     - 18.5%
+   * - ro3
+     - q[3], q_n[3]
+     - 1.16, 0.63
+     - 59.1%
+     - 2.06, 1.65
+     - 21.6%
 
-The register outputs are the worst pairs: Q_N carries 38% to 126% more than Q on eleven of the twelve
-pairs, up to 5.9 fF more (rk1). drsdfp_1 has Q at its right end and Q_N at its left end, 25.5 um apart,
-and both rails must reach the same XOR and the next pair's SI and SI_N, so one rail crosses the length of
-the cell. At 1.8 V a 5.9 fF difference is 10.6 fC each time that rail rises instead of the other, against
-the pair's own 154 fC a cycle. This is arithmetic on the table, not a simulation. The gates' pairs,
-whose outputs sit close together, mostly stay within 35%. The pair's layout is listed on
-signoff/pending as layout:drsdfp_1_output_ends.
+Before, Q_N carried 34% to 132% more than Q on eleven of the twelve pairs, up to 7.9 fF more (rk1),
+because both rails had to reach the same gate and the next pair's SI and SI_N from the cell's two ends.
+After, 8 of the 12 pairs are within 20% and 4 within 10%. The four that are not come from the routes
+themselves. rk3's Q, for example, reaches xp3's B (3.5 um right of its B_N, at the other end of the XOR)
+and ro0's SI over a met3 run that Q_N does not take, 6.56 fF against 3.82 fF. The same floorplan routed
+with the previous Liberty (9a48be3's), which the placer times with, gave rk2 at 33.6% and rk3 at 12.1%
+instead (make block on bbbc96e's working tree before its views were rebuilt), so which pairs miss moves
+from run to run. The pairs stand on signoff/pending as layout:routed_register_pairs.
+
+Of the other pairs in the same run, 7 of the 12 gate outputs are over 20%, worst bp3's Y/Y_N at 80.1%
+(1.27 against 0.54 fF), and 2 of the 9 port pairs, worst k[1]/k_n[1] at 31.7%, against up to 54.7%
+(si/si_n) before the ports were paired. The gates' pairs are listed as layout:routed_gate_pairs.

@@ -102,6 +102,36 @@ def test_every_li1_pin_shape_covers_a_track_crossing(name):
             assert any(shape.inside(point) for point in points), f"{name} pin {net} shape {shape} misses every track"
 
 
+def pin_columns(drawing, net, width) -> set:
+    """x of every li1 track crossing that the pin's li1 covers, where the router can land on it."""
+    shapes = db.Region([box for layer, box in drawing.pins[net] if layer == layers.LI]).merged()
+    return {point.x for point in crossings(width) if any(shape.inside(point) for shape in shapes.each())}
+
+
+def farthest_apart(first: set, second: set) -> int:
+    return max(abs(a - b) for a in first for b in second)
+
+
+@pytest.mark.parametrize("pair", [("Q", "Q_N"), ("D", "D_N"), ("SI", "SI_N")])
+def test_register_rail_pairs_land_at_most_four_sites_apart(pair):
+    spec = ALL_CELLS["drsdfp_1"]
+    drawing = floorplan.draw(spec.generator(sizing.load(spec.folder / "sizing.toml", spec.parameters)))
+    width = drawing.cell.bbox_per_layer(drawing.layout.layer(*layers.BOUNDARY)).width()
+    first, second = (pin_columns(drawing, net, width) for net in pair)
+    assert first and second
+    assert farthest_apart(first, second) <= 4 * template.SITE
+
+
+def test_pin_distance_check_catches_five_sites():
+    drawing = Drawing.new("pins")
+    template.frame(drawing, 12)
+    for net, x in (("A", 1150), ("B", 1150 + 4 * template.SITE), ("C", 1150 + 5 * template.SITE)):
+        drawing.pins[net] = [(layers.LI, db.Box(x - 85, 1105, x + 85, 1275))]
+    columns = {net: pin_columns(drawing, net, 12 * template.SITE) for net in "ABC"}
+    assert farthest_apart(columns["A"], columns["B"]) == 4 * template.SITE
+    assert farthest_apart(columns["A"], columns["C"]) > 4 * template.SITE
+
+
 def test_track_check_catches_an_off_track_pin():
     off = db.Polygon(db.Box(300, 1105, 470, 1275))
     on = db.Polygon(db.Box(145, 1105, 315, 1275))
