@@ -391,7 +391,8 @@ every copy at every copy's time points. We ran drsdfp_1's searches three ways on
      - 6.96
      - 7.81
      - 366 s and 547 s
-     - drsdfp_1 alone, the 59-site layout, alone on the machine, with 16 transients a search
+     - drsdfp_1 alone, the 59-site layout, with 16 transients a search and the reference in a
+       transient of its own (a variant of the code that we did not keep)
 
 The bisection took 10 to 12 one-copy transients a point (1,077 at tt and 1,259 at ss for the 108
 points), and spans of 277 s and 473 s in the first run's setting. With one copy the fit needs about seven
@@ -406,7 +407,8 @@ above shows where both neighbours are known. Otherwise it lies around the neighb
 the fall edge is moved by the step that the finished rise table of the same pin shows. A search fails
 after 10 transients or beyond 12 ns rather than report an edge. D and D_N feed different flip-flops,
 which share only CLK and SE, so they move in one transient, each with its own offset, and each is
-judged on its own flip-flop's output; SI and SI_N likewise. SE is searched alone with D and SI unequal, so that both flip-flops change.
+judged on its own flip-flop's output. SI and SI_N are searched the same way. SE is searched alone with
+D and SI unequal, so that both flip-flops change.
 
 Leakage is the supply current at the operating point of each held state: (1,1), (1,0) and (0,1)
 captured, with the clock high and low. The deck's nodesets start each copy's latch nets (m1, m2, s1 and
@@ -1137,8 +1139,8 @@ the twelve pairs. With the pin column the standard deviation fell by a factor of
 largest coefficient by 2.7. What is left follows the pairs that still miss 20% after routing: k3 is
 rk3's pair (6.56 against 3.82 fF, 4.9 fC at 1.8 V against the fitted 5.30 fC) and x1 is xp1's output
 (9.17 against 6.41 fF). The mean rose by 53 fC a cycle at tt, partly because each pair's Q and SI lines
-add about 4 fF to the rail that rises. We aim for 3 fC a bit, so the largest coefficient stands on signoff/pending as
-block:leakage_per_bit.
+add about 4 fF to the rail that rises. We aim for 3 fC a bit, so the largest coefficient stands on
+signoff/pending as block:leakage_per_bit.
 
 Routed rail pairs
 ~~~~~~~~~~~~~~~~~
