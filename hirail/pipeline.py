@@ -322,9 +322,10 @@ def cycle_charges(rows: list, count: int, period_ns: float = PERIOD_NS, start_ns
     return [-(later - earlier) * 1e15 for earlier, later in zip(bounds, bounds[1:])]
 
 
-def write_charges(path: Path, cycles: list, charges: list):
-    Path(path).write_text("".join(f"{index} {entry['leg']} {charge:.4f}\n"
-                                  for index, (entry, charge) in enumerate(zip(cycles, charges))))
+def write_charges(path: Path, cycles: list, charges: list, source: str):
+    header = f"# VPWR charge (fC) of each cycle, written by hirail.pipeline from {source}\n"
+    Path(path).write_text(header + "".join(f"{index} {entry['leg']} {charge:.4f}\n"
+                                           for index, (entry, charge) in enumerate(zip(cycles, charges))))
 
 
 def read_charges(path: Path, cycles: list) -> list:
@@ -335,7 +336,7 @@ def read_charges(path: Path, cycles: list) -> list:
     charges = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
-        if not fields:
+        if not fields or line.startswith("#"):
             continue
         index = len(charges)
         if len(fields) != 3:
@@ -523,7 +524,7 @@ def run(netlist_path: Path, spef_path: Path, minutes: float) -> int:
     print(f"scan_cycles_compared = {result['scan_cycles_compared']}")
 
     charges = cycle_charges(read_waveform(work / CURRENT, columns=1), len(cycles))
-    write_charges(work / CHARGES, cycles, charges)
+    write_charges(work / CHARGES, cycles, charges, f"its run at {vdd:g} V on {Path(spef_path).name}")
     for line in report_charge(cycles, charges):
         print(line)
     return 0

@@ -333,7 +333,8 @@ def test_garbled_current_file_fails(tmp_path, text, message):
 def test_charge_file_reads_back_what_was_written(tmp_path):
     cycles = pipeline.schedule()
     charges = [1000.0 + 0.25 * index for index in range(len(cycles))]
-    pipeline.write_charges(tmp_path / "charge.txt", cycles, charges)
+    pipeline.write_charges(tmp_path / "charge.txt", cycles, charges, "a made-up run")
+    assert (tmp_path / "charge.txt").read_text().startswith("# VPWR charge (fC) of each cycle, written by")
     assert pipeline.read_charges(tmp_path / "charge.txt", cycles) == charges
 
 
