@@ -408,8 +408,7 @@ def assemble(spec, corner: Corner, jobs: list, outputs: list, seconds: float) ->
     merged = {key: slowest(candidates) for key, candidates in grouped.items()}
     whens = {key: "|".join(f"({candidate.arc.when})" for candidate in candidates) if len(candidates) > 1
              else candidates[0].arc.when for key, candidates in grouped.items()}
-    transients = sum(len(job.arcs) for job in jobs) * 2 * len(SLEWS[corner.name]) * len(spec.loads(corner.name))
-    return CellResult(spec, corner, merged, whens, leakage, transients, len(jobs), seconds)
+    return CellResult(spec, corner, merged, whens, leakage, sum(transients(job) for job in jobs), len(jobs), seconds)
 
 
 def transients(job: Job) -> int:

@@ -908,7 +908,7 @@ def transient_limit(job: Job) -> int:
         return len(SLEWS[job.corner.name])
     if job.kind == "pins":
         return 1
-    return 2 * len(CONSTRAINT_SLEWS[job.corner.name]) ** 2 * ROUNDS
+    return constraint_points(job) * ROUNDS
 
 
 def constraint_points(job: Job) -> int:
