@@ -200,9 +200,16 @@ def arc_commands(spec, corner: Corner, pin: str, pin_arcs: list, slews, loads, f
                         f"meas tran {prefix}_q integ i(vi_{pin}) from={begin:.6g}n to={finish:.6g}n",
                         f"meas tran {prefix}_a find {node_out} at={begin:.6g}n",
                         f"meas tran {prefix}_v find {node_out} at={finish:.6g}n",
-                        "destroy all",
                     ]
                     expected += [f"{prefix}_{kind}" for kind in "dseqav"]
+                    # each other output of the cell at the window's ends: a rail of the pair that the
+                    # edge pulls down through a shared branch may still be recharging when it closes
+                    for other, port in enumerate(spec.outputs):
+                        if port != arc.output:
+                            control += [f"meas tran {prefix}_b{other} find v(o_{port}) at={begin:.6g}n",
+                                        f"meas tran {prefix}_w{other} find v(o_{port}) at={finish:.6g}n"]
+                            expected += [f"{prefix}_b{other}", f"{prefix}_w{other}"]
+                    control.append("destroy all")
     return control, expected
 
 
@@ -227,7 +234,7 @@ def deck(job: Job) -> tuple:
 
 # ngspice output
 
-RESULT = re.compile(r"^(?P<name>(?:m\d+_\d+_\d+_[01]_[dseqav])|(?:leak_\d+))\s*=\s*(?P<value>\S+)")
+RESULT = re.compile(r"^(?P<name>(?:m\d+_\d+_\d+_[01]_(?:[dseqav]|[bw]\d+))|(?:leak_\d+))\s*=\s*(?P<value>\S+)")
 TROUBLE = re.compile(r"(?i)\berror\b|\bfailed\b|fatal|could not find|out of interval|timestep too small")
 
 
@@ -331,9 +338,14 @@ def fill(found: dict, job: Job, values: dict, leakage_current: dict):
                     # the supply charges the load by what the output actually rose, so an output
                     # not quite settled does not leave load charge in the internal energy
                     to_load = load * 1e-12 * max(0.0, after - before) * vdd * vdd
+                    # and another output that ends below where it started still draws the rest of its
+                    # recharge from the supply after the window (one that ends above returns its charge
+                    # to ground, not to the supply)
+                    owed = sum(load * 1e-12 * max(0.0, values[f"{prefix}_b{other}"] - values[f"{prefix}_w{other}"])
+                               * vdd for other, port in enumerate(spec.outputs) if port != arc.output)
                     whole.delay[edge][row][column] = delay
                     whole.slew[edge][row][column] = transition
-                    whole.energy[edge][row][column] = supplied - leak - to_load
+                    whole.energy[edge][row][column] = supplied - leak - to_load + owed
                     whole.charge[edge][row][column] = values[f"{prefix}_q"]
 
 

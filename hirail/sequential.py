@@ -422,9 +422,12 @@ def edges(level: float, changes: list, vdd: float) -> list:
 class ClockTables:
     delay: dict = field(default_factory=dict)       # (output, edge) -> [row][column] s
     slew: dict = field(default_factory=dict)
-    energy: dict = field(default_factory=dict)      # J, less leakage and the load's share
+    energy: dict = field(default_factory=dict)      # J, less the load's share (and less leakage once assembled)
     clock_energy: dict = field(default_factory=dict)    # edge -> [row] J, no output switching
     clock_charge: dict = field(default_factory=dict)    # edge -> C into CLK at the third slew
+    # the held state and length (s) of each energy window, keyed as the energy: (output, edge) ->
+    # [row][column] and ("CLK", edge) -> [row], for the leakage that assembly takes off
+    held: dict = field(default_factory=dict)
 
 
 # (D, D_N) captured in turn after the first, flushing capture, and the output edge each capture makes
@@ -481,9 +484,13 @@ def clock_row(session: Session, spec, corner: Corner, row: int, columns: list, t
     times = wave["time"]
 
     def drawn(supply, window):
-        # supply current just before the window stands for leakage
-        leak = value_at(times, supply, window[0])
-        return -(integral(times, supply, *window) - leak * (window[1] - window[0])) * vdd
+        # leakage is taken off at assembly, from the held state's operating point: the supply current
+        # just before the window still carries the tail of the data edge 0.63 ns earlier, and taken as
+        # leakage over the longest windows it came to more than the event drew
+        return -integral(times, supply, *window) * vdd
+
+    def held_state(index, clock):
+        return tuple(sorted(side_state(spec, CLK=clock, D=CAPTURES[index][0][0], D_N=CAPTURES[index][0][1]).items()))
 
     for copy, column in enumerate(columns):
         load = loads[copy]
@@ -522,10 +529,15 @@ def clock_row(session: Session, spec, corner: Corner, row: int, columns: list, t
                                    ("energy", drawn(supply, window) - to_load)):
                     grid = getattr(tables, key).setdefault((output, edge), [[None] * 7 for _ in range(7)])
                     grid[row][column] = value
+                windows = tables.held.setdefault((output, edge), [[None] * 7 for _ in range(7)])
+                windows[row][column] = (held_state(index, 1), window[1] - window[0])
             elif column == 0:
                 fall_window = (settled - 0.05e-9, settled + (length + gap) * 1e-9)
                 tables.clock_energy.setdefault("rise", [None] * 7)[row] = drawn(supply, window)
                 tables.clock_energy.setdefault("fall", [None] * 7)[row] = drawn(supply, fall_window)
+                tables.held.setdefault(("CLK", "rise"), [None] * 7)[row] = (held_state(index, 1), window[1] - window[0])
+                tables.held.setdefault(("CLK", "fall"), [None] * 7)[row] = (held_state(index, 0),
+                                                                              fall_window[1] - fall_window[0])
                 if row == 2:
                     current = wave[f"i({source('CLK', copy)})"]
                     tables.clock_charge["rise"] = abs(integral(times, current, *window))
@@ -982,6 +994,43 @@ def merge_clock(whole: ClockTables, part: ClockTables):
                         target[row][column] = value
     whole.clock_energy.update(part.clock_energy)
     whole.clock_charge.update(part.clock_charge)
+    for key, windows in part.held.items():
+        if key[0] == "CLK":
+            whole.held[key] = windows
+            continue
+        target = whole.held.setdefault(key, [[None] * 7 for _ in range(7)])
+        for row, line in enumerate(windows):
+            for column, value in enumerate(line):
+                if value is not None:
+                    target[row][column] = value
+
+
+def less_leakage(clock: ClockTables, leakage: list):
+    """Takes off each clock-to-output and clock energy the leakage of its window: the operating-point
+    power of the state held through it times the window's length."""
+    power = {tuple(sorted(pins.items())): watts for pins, _, watts in leakage}
+
+    def taken(key, entry):
+        if entry is None:
+            raise CharacterisationError(f"{key}: no held state for an energy window")
+        state, seconds = entry
+        if state not in power:
+            raise CharacterisationError(f"{key}: no leakage for held state {dict(state)}")
+        return power[state] * seconds
+
+    for key, grid in clock.energy.items():
+        windows = clock.held.get(key)
+        if windows is None:
+            raise CharacterisationError(f"{key}: no held states for its energy windows")
+        for row, line in enumerate(grid):
+            for column, value in enumerate(line):
+                line[column] = value - taken(key, windows[row][column])
+    for edge, line in clock.clock_energy.items():
+        windows = clock.held.get(("CLK", edge))
+        if windows is None:
+            raise CharacterisationError(f"CLK {edge}: no held states for its energy windows")
+        for row, value in enumerate(line):
+            line[row] = value - taken(("CLK", edge), windows[row])
 
 
 def ordered(jobs: list) -> list:
@@ -1001,6 +1050,9 @@ def assemble(spec, corner: Corner, jobs: list, runs: list) -> RegisterResult:
     for key, grid in list(clock.delay.items()) + list(clock.slew.items()) + list(clock.energy.items()):
         if any(value is None for line in grid for value in line):
             raise CharacterisationError(f"{spec.name} {corner.name}: {key} is missing table points")
+    if pins is None:
+        raise CharacterisationError(f"{spec.name} {corner.name}: no leakage and input pin job")
+    less_leakage(clock, pins.leakage)
     span = max(end for *_, end in runs) - min(start for *_, start, _ in runs)
     searched = [(job, run) for job, run in zip(jobs, runs) if job.kind in ("setup", "hold")]
     return RegisterResult(spec, corner, clock, pins, constraints, sum(run[1] for run in runs), len(jobs), span,

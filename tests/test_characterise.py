@@ -8,7 +8,7 @@ import pytest
 
 from hirail import characterise, liberty, logic, verilog
 from hirail.characterise import Arc, ArcTables, CharacterisationError
-from hirail.library import CELLS, LOADS, ROOT, SLEWS
+from hirail.library import CELLS, LOADS, REGISTERS, ROOT, SLEWS
 
 CASES = Path(__file__).parent / "cases"
 TT_LIB = ROOT / "lib" / "hirail__tt_025C_1v80.lib"
@@ -66,8 +66,8 @@ EXPECTED = ["m0_0_0_0_d", "m0_0_0_0_s", "leak_0"]
 
 def test_good_output_is_read():
     values = characterise.parse((CASES / "ngspice" / "good.out").read_text(), EXPECTED, "good")
-    assert values["m0_0_0_0_d"] == pytest.approx(4.271e-11)
-    assert values["leak_0"] == pytest.approx(-3.891e-12)
+    assert values["m0_0_0_0_d"] == pytest.approx(4.271e-11, rel=1e-9, abs=0)
+    assert values["leak_0"] == pytest.approx(-3.891e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -81,6 +81,67 @@ def test_good_output_is_read():
 def test_bad_output_fails(case, message):
     with pytest.raises(CharacterisationError, match=message):
         characterise.parse((CASES / "ngspice" / case).read_text(), EXPECTED, case)
+
+
+def test_other_rail_measures_are_read_and_garbled_ones_fail():
+    text = "m0_0_0_1_b1 = 1.79e+00\nm0_0_0_1_w1 = 1.76e+00\n"
+    values = characterise.parse(text, ["m0_0_0_1_b1", "m0_0_0_1_w1"], "rails")
+    assert values["m0_0_0_1_w1"] == pytest.approx(1.76, rel=1e-9, abs=0)
+    with pytest.raises(CharacterisationError, match="unreadable value"):
+        characterise.parse("m0_0_0_1_w1 = 1.7.6\n", ["m0_0_0_1_w1"], "rails")
+    with pytest.raises(CharacterisationError, match="measurements missing"):
+        characterise.parse(text, ["m0_0_0_1_b1", "m0_0_0_1_w1", "m0_0_0_0_w1"], "rails")
+
+
+# internal energy from the measures, against hand figures
+
+def filled(other_end: float) -> ArcTables:
+    """drxor2p_1's A to Y at tt, every point alike: the supply gives 20 fC, and on the flush edge Y rises
+    from 0 to VDD while Y_N starts at VDD and ends at other_end (V)."""
+    spec, corner = CELLS["drxor2p_1"], characterise.CORNERS["tt"]
+    arc = next(arc for arc in characterise.arcs(spec) if (arc.pin, arc.output) == ("A", "Y"))
+    job = characterise.Job(spec, corner, "A", [arc], Path("unused.spice"), Path("unused"))
+    values = {}
+    for row in range(7):
+        for column in range(7):
+            for edge in (0, 1):
+                prefix = f"m0_{row}_{column}_{edge}"
+                values.update({f"{prefix}_d": 30e-12, f"{prefix}_s": 20e-12, f"{prefix}_e": -20e-15,
+                               f"{prefix}_q": 1e-15, f"{prefix}_a": 1.8 * (1 - edge), f"{prefix}_v": 1.8 * edge,
+                               f"{prefix}_b1": 1.8, f"{prefix}_w1": other_end if edge else 1.8})
+    found = {}
+    characterise.fill(found, job, values, {(arc, 0): 0.0, (arc, 1): 0.0})
+    return found[arc]
+
+
+def test_flush_energy_adds_the_other_rails_recharge_still_owed():
+    load = CELLS["drxor2p_1"].loads("tt")[6] * 1e-12
+    settled, short = filled(1.8), filled(1.8 - 0.036)
+    # 20 fC at 1.8 V is 36 fJ; Y's rise put load x 1.8 V x 1.8 V on the load
+    assert settled.energy[1][0][6] * 1e15 == pytest.approx((36e-15 - load * 3.24) * 1e15, abs=0, rel=1e-9)
+    # Y_N 2% short of VDD: the supply still owes it load x 0.036 V, at 1.8 V
+    assert (short.energy[1][0][6] - settled.energy[1][0][6]) * 1e15 == \
+        pytest.approx(load * 0.036 * 1.8 * 1e15, abs=0, rel=1e-9)
+    # the evaluation edge, where Y_N stays at VDD, does not move
+    assert short.energy[0][0][6] == settled.energy[0][0][6]
+
+
+def test_flush_energy_owes_nothing_to_a_rail_that_ends_above_its_start():
+    assert filled(1.8 + 0.036).energy[1][0][6] == filled(1.8).energy[1][0][6]
+
+
+def test_each_arc_measures_the_other_outputs_at_the_windows_ends():
+    spec, corner = CELLS["drxor2p_1"], characterise.CORNERS["tt"]
+    arc = next(arc for arc in characterise.arcs(spec) if (arc.pin, arc.output) == ("A", "Y"))
+    control, expected = characterise.arc_commands(spec, corner, "A", [arc], (0.01,), (0.0769143,))
+    assert {"m0_0_0_1_b1", "m0_0_0_1_w1"} <= set(expected)
+    ends = [line for line in control if line.startswith("meas tran m0_0_0_1_") and "v(o_Y_N)" in line]
+    ramp, begin, finish, _ = characterise.window(corner, 0.01, 0.0769143)
+    assert [line.split("at=")[1] for line in ends] == [f"{begin - 0.05:.6g}n", f"{finish:.6g}n"]
+    # the flush edge's transient is the last one, and its measures come before its vectors are destroyed
+    tran = max(index for index, line in enumerate(control) if line.startswith("tran "))
+    destroy = control.index("destroy all", tran)
+    assert all(tran < control.index(line) < destroy for line in ends)
 
 
 def fake_ngspice(folder: Path, script: str) -> str:
@@ -191,6 +252,80 @@ def test_buffer_delays_match_a_second_deck(tmp_path):
     assert float(printed["evaluate"]) == pytest.approx(table_fall, rel=0.03)
     assert float(printed["precharge"]) == pytest.approx(table_rise, rel=0.03)
     assert abs(table_rise - table_fall) / table_fall > 0.1, "edges too alike to catch a swap"
+
+
+# internal energy at one point against decks written apart from the characteriser, each run until
+# every node has settled, with the supply current at its end standing for leakage
+
+SS_LIB = ROOT / "lib" / "hirail__ss_100C_1v60.lib"
+ENERGY_POINTS = {
+    # (cell, corner): (output, related pin, row, column, stop ns), at the slowest clock slew and the
+    # largest load for the register, and at the fastest slew and the largest load for the XOR
+    ("drsdfp_1", "tt"): ("Q", "CLK", 6, 6, 34.5),
+    ("drsdfp_1", "ss"): ("Q", "CLK", 6, 6, 60.4),
+    ("drxor2p_1", "tt"): ("Y", "A", 0, 6, 40.0),
+    ("drxor2p_1", "ss"): ("Y", "A", 0, 6, 50.0),
+}
+
+
+def deck_energy(tmp_path, name: str, corner: str, slew: float, load: float, stop: float) -> tuple:
+    """Internal energy (J) of the deck's measured edge, and what the deck printed."""
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    assert netlist.is_file(), "run make first"
+    setting = characterise.CORNERS[corner]
+    ramp = slew * characterise.RAMP_PER_SLEW
+    edge = 12.0 if name == "drsdfp_1" else 10.0
+    text = (CASES / f"energy_{name}.sp").read_text().format(
+        models=characterise.models(), netlist=netlist, corner=corner, temp=setting.temp, vdd=setting.vdd,
+        ramp=f"{ramp:.6g}", load=f"{load:.6g}", stop=f"{stop:.6g}", edge_end=f"{edge + ramp:.6g}",
+        rise_end=f"{1 + ramp:.6g}", fall_end=f"{edge + ramp:.6g}")
+    (tmp_path / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    printed = {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
+    outputs = ("q", "qn") if name == "drsdfp_1" else ("y", "yn")
+    wanted = {"charge", "quiet"} | {f"{output}_{end}" for output in outputs for end in ("start", "end")}
+    assert wanted <= set(printed), done.stdout[-2000:]
+    vdd, begin = setting.vdd, edge - 0.05
+    supplied = -(printed["charge"] - printed["quiet"] * (stop - begin) * 1e-9) * vdd
+    # what each output's capacitor holds more at the end came from the supply, and is not internal
+    stored = sum(load * 1e-12 * (printed[f"{output}_end"] - printed[f"{output}_start"]) * vdd for output in outputs)
+    return supplied - stored, printed
+
+
+@pytest.mark.parametrize("name, corner", sorted(ENERGY_POINTS))
+def test_internal_energy_matches_a_second_deck(tmp_path, name, corner):
+    output, related, row, column, stop = ENERGY_POINTS[(name, corner)]
+    library = liberty.parse((TT_LIB if corner == "tt" else SS_LIB).read_text())
+    power = [group for group in library.one("cell", name).one("pin", output).find("internal_power")
+             if group.attributes.get("related_pin") == related]
+    assert len(power) == 1
+    rise = power[0].one("rise_power")
+    slew, load = rise.floats("index_1")[row], rise.floats("index_2")[column]
+    assert slew == pytest.approx(SLEWS[corner][row]) and load == pytest.approx({**CELLS, **REGISTERS}[name].loads(corner)[column])
+    table = rise.table()[row][column] * 1e-12
+    energy, printed = deck_energy(tmp_path, name, corner, slew, load, stop)
+    # the measured output ends at its rail, so the deck's window holds the whole event
+    vdd = characterise.CORNERS[corner].vdd
+    ends = [printed[key] / vdd for key in printed if key.endswith("_end")]
+    assert all(abs(level - round(level)) < 0.005 for level in ends), printed
+    assert energy > 0
+    # in fJ, with no absolute margin: pytest.approx's default of 1e-12 would pass any energy in J
+    assert table * 1e15 == pytest.approx(energy * 1e15, rel=0.10, abs=0), \
+        f"table {table * 1e15:.2f} fJ, deck {energy * 1e15:.2f} fJ"
+
+
+@pytest.mark.parametrize("path", [TT_LIB, SS_LIB], ids=["tt", "ss"])
+def test_no_rising_output_returns_energy(path):
+    """An output that rises charges its load from VPWR, so its internal energy cannot be negative."""
+    library = liberty.parse(path.read_text())
+    checked = set()
+    for name, spec in {**CELLS, **REGISTERS}.items():
+        for output in spec.outputs:
+            for power in library.one("cell", name).one("pin", output).find("internal_power"):
+                values = power.one("rise_power").floats("values")
+                assert min(values) > 0, f"{name} {output} from {power.attributes.get('related_pin')}: {min(values)} pJ"
+                checked.add((name, output))
+    assert checked == {(name, output) for name, spec in {**CELLS, **REGISTERS}.items() for output in spec.outputs}
 
 
 def test_logic_expressions_read_liberty_functions():

@@ -231,13 +231,53 @@ def test_integral_and_crossing_against_hand_figures():
     times = [0.0, 1e-9, 2e-9, 3e-9]
     current = [0.0, 2e-6, 2e-6, 0.0]
     # trapezoids: 1 fC + 2 fC + 1 fC
-    assert sequential.integral(times, current, 0.0, 3e-9) == pytest.approx(4e-15)
-    assert sequential.integral(times, current, 0.5e-9, 1.5e-9) == pytest.approx(0.375e-15 + 1e-15)
+    # relative margins only: pytest.approx's default absolute one, 1e-12, would pass any charge in C
+    assert sequential.integral(times, current, 0.0, 3e-9) == pytest.approx(4e-15, rel=1e-9, abs=0)
+    # 1 to 2 uA over 0.5 ns is 0.75 fC, then 2 uA over 0.5 ns is 1 fC
+    assert sequential.integral(times, current, 0.5e-9, 1.5e-9) == pytest.approx(0.75e-15 + 1e-15, rel=1e-9, abs=0)
     ramp = [0.0, 0.0, 1.8, 1.8]
-    assert sequential.crossing(times, ramp, 0.9, True, 0.0) == pytest.approx(1.5e-9)
+    assert sequential.crossing(times, ramp, 0.9, True, 0.0) == pytest.approx(1.5e-9, rel=1e-9, abs=0)
     assert sequential.crossing(times, ramp, 0.9, False, 0.0) is None
     with pytest.raises(CharacterisationError):
         sequential.integral(times, current, 0.0, 4e-9)
+
+
+# leakage of the clock tables' windows
+
+def windows_and_leakage():
+    flushed_high = tuple(sorted(sequential.side_state(SPEC, CLK=1, D=1, D_N=1).items()))
+    flushed_low = tuple(sorted(sequential.side_state(SPEC, CLK=0, D=1, D_N=1).items()))
+    clock = sequential.ClockTables()
+    clock.energy[("Q", "rise")] = [[60e-15] * 7 for _ in range(7)]
+    clock.held[("Q", "rise")] = [[(flushed_high, 10e-9)] * 7 for _ in range(7)]
+    clock.clock_energy = {"rise": [30e-15] * 7, "fall": [50e-15] * 7}
+    clock.held[("CLK", "rise")] = [(flushed_high, 2e-9)] * 7
+    clock.held[("CLK", "fall")] = [(flushed_low, 4e-9)] * 7
+    leakage = [(dict(flushed_high), {}, 2e-9), (dict(flushed_low), {}, 1e-9)]
+    return clock, leakage
+
+
+def test_clock_energies_lose_their_held_states_leakage_times_the_window():
+    clock, leakage = windows_and_leakage()
+    sequential.less_leakage(clock, leakage)
+    # 2 nW for 10 ns is 0.02 fJ; 2 nW for 2 ns and 1 nW for 4 ns are 0.004 fJ each
+    assert clock.energy[("Q", "rise")][6][6] == pytest.approx(60e-15 - 0.02e-15, abs=0, rel=1e-12)
+    assert clock.clock_energy["rise"][0] == pytest.approx(30e-15 - 0.004e-15, abs=0, rel=1e-12)
+    assert clock.clock_energy["fall"][0] == pytest.approx(50e-15 - 0.004e-15, abs=0, rel=1e-12)
+
+
+def test_clock_energies_fail_without_a_held_state_or_its_leakage():
+    clock, leakage = windows_and_leakage()
+    with pytest.raises(CharacterisationError, match="no leakage for held state"):
+        sequential.less_leakage(clock, leakage[:1])
+    clock, leakage = windows_and_leakage()
+    del clock.held[("CLK", "fall")]
+    with pytest.raises(CharacterisationError, match="no held states"):
+        sequential.less_leakage(clock, leakage)
+    clock, leakage = windows_and_leakage()
+    clock.held[("Q", "rise")][3][4] = None
+    with pytest.raises(CharacterisationError, match="no held state for"):
+        sequential.less_leakage(clock, leakage)
 
 
 def write(path: Path, text: str) -> Path:
