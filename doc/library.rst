@@ -312,13 +312,41 @@ the kit's: its tt and ss slew indices, and the load index of sky130_fd_sc_hd__xo
      - 50% input to 50% output, 20% to 80% of the output
    * - internal energy
      - VPWR charge times VDD over the window, less leakage and less the charge that the output's rise put
-       on the load
+       on the load, plus the recharge that the supply still owes the cell's other output if that one ends
+       the window below where it started
    * - pin capacitance
      - charge into the pin over its swing, at the third slew and smallest load, the larger of its arcs
    * - leakage
      - VPWR current at the operating point of every legal state
    * - max_capacitance
      - the load at which an output's transition at the fastest input reaches 1.5 ns
+
+The window closes when the measured output has settled, but on an XOR's flush edge the other output
+is then still recharging. The output that rises and the one that holds at VDD share a branch, and the
+holding one dips through it: in drxor2p_1's A to Y flush at 0.01 ns and the largest load it falls to
+0.778 VDD at tt and 0.785 VDD at ss in the second deck below. The recharge still owed is that output's load times its shortfall
+from where it started, times VDD. An output that ends above where it started returns its charge to
+ground, not to the supply, and adds nothing.
+
+tests/test_characterise.py runs one point of each kind of energy table again in a deck of its own. The
+deck runs until every node has settled, takes the supply current at its end as leakage, and must agree
+with the table within 10%. From the Liberty built at commit b080a5c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - tt, table and deck
+     - ss, table and deck
+   * - drxor2p_1 A to Y flush, fastest slew, largest load
+     - 13.86 and 14.14 fJ
+     - 11.12 and 11.18 fJ
+   * - drsdfp_1 CLK to Q rise, slowest clock slew, largest load
+     - 67.58 and 64.23 fJ
+     - 59.08 and 57.69 fJ
+
+The register's deck changes D_N 8 ns before the clock edge. With the characteriser's 0.63 ns the tt
+deck reads 67.03 fJ, so about 3 fJ of the table's entry is the tail of the data edge.
 
 The Verilog specify delays are the tt Liberty's cell_rise and cell_fall at the third slew and the third
 load of each table (0.0531 ns, and 2.68 fF or 3.19 fF).
@@ -344,6 +372,14 @@ Every transient starts with a fast capture that sets both flip-flops, because th
 leaves the held latches in any state. For clock to output the cell then captures (1,0), (1,1), (0,1)
 and (1,1) again, which makes Q rise and fall and then Q_N, and a last (1,1) capture moves no output.
 That last one gives the clock pin's energy on each edge and, at the third slew, its capacitance.
+
+Each of these energies is the supply's charge over its window times VDD, less the charge that a rising
+output put on its load, less leakage: the power at the operating point of the state that the capture
+holds, as the leakage tables give it, times the window's length. That state has the clock high, or low
+for the clock's falling edge. The supply current just before the window is no measure of leakage,
+because the data changed 0.63 ns earlier and the cell still draws its tail: at tt, the slowest clock
+slew and the largest loads it is 14.0 uA, against 0.92 nA at the held state's operating point (build at
+commit b080a5c). Over that point's 11.3 ns window it would take off 285 fJ, more than the event draws.
 
 Setup and hold use the kit's 3 by 3 constraint index (0.01, 0.5 and 1.5 ns at tt, 0.01, 2.5 and 5 ns
 at ss) on both the clock and the constrained pin. A capture counts when the output reaches its new
@@ -417,8 +453,12 @@ in that state. We first took the current a few ns after a capture, which read 24
 state at tt against 1.48 nW at its operating point, because the nodes between stacked off devices are
 still drifting then. Each data pin rises and falls once at every slew of the
 index with the clock low, so that the master follows, and SE high for SI and SI_N; the internal_power
-group's when names that state. The decks use Gear integration, because with the trapezoidal method the
-held nodes rang for hundreds of ns after an edge and showed microamps of supply current.
+group's when names that state. These windows still take the supply current just before each one as
+leakage, where it is still the previous edge's tail: up to 0.59 uA at tt (SI falling at the fastest
+slew), against 0.69 to 0.92 nA at the held states' operating points (build at commit b080a5c). That takes
+up to 1.3 fJ off an entry of 27 fJ, and it is listed on signoff/pending as lib:drsdfp_1_pin_energy. The
+decks use Gear integration, because with the trapezoidal method the held nodes rang for hundreds of ns
+after an edge and showed microamps of supply current.
 
 The Verilog model of a register holds one state per flip-flop. Its path delays are the tt tables at the
 third clock slew and load, and its $setuphold limits the larger of rise and fall at the middle point of
