@@ -327,4 +327,9 @@ each other. A part that is not built yet is named in the last column, and its ch
      - The library guide describes the pin column and the Q line. That section's wording is left to the
        drsdfp_2 change, which P1 may turn to inverters that do sit together.
      - None; a note.
+   * - T1
+     - medium
+     - A transistor-level run of drfl_pipe4 at ss, 1.60 V and -40 C fails at its 2.0 ns clock.
+     - The library guide says the ss Liberty holds at 100 C only.
+     - brief:next:corners
 

@@ -279,7 +279,10 @@ Views and characterisation
 --------------------------
 
 The build writes LEF from the layout, Liberty at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and a
-Verilog model for each cell. The committed lef/, lib/ and verilog/ must equal what the build writes.
+Verilog model for each cell. At 1.60 V our cells, like the kit's in its ss_n40C_1v60 Liberty, are
+slower cold than at 100 C, so the ss Liberty bounds timing at 100 C only, and no view covers a cooler
+slow corner yet. A design signed off with it alone can fail when it runs cooler, at a clock that STA
+with it passes. The committed lef/, lib/ and verilog/ must equal what the build writes.
 
 Every input pin in the LEF carries its gate area from the schematic (ANTENNAGATEAREA) and every output
 its source and drain diffusion (ANTENNADIFFAREA), which hirail/lef.py measures on the layout: the
