@@ -331,9 +331,11 @@ holding one dips through it: in drxor2p_1's A to Y flush at 0.01 ns and the larg
 from where it started, times VDD. An output that ends above where it started returns its charge to
 ground, not to the supply, and adds nothing.
 
-tests/test_characterise.py runs one point of each kind of energy table again in a deck of its own. The
-deck runs until every node has settled, takes the supply current at its end as leakage, and must agree
-with the table within 10%. From the Liberty built at commit b080a5c:
+tests/test_characterise.py runs one point of each kind of energy table again in a deck of its own, and
+the register's point on both edges, so that a swapped edge shows. Each window of the deck runs until
+every node has settled, takes the supply current at its end as leakage, and must agree with the table
+within 10%. The tables are from the Liberty built at commit b080a5c, the decks as committed with this
+section:
 
 .. list-table::
    :header-rows: 1
@@ -345,11 +347,14 @@ with the table within 10%. From the Liberty built at commit b080a5c:
      - 13.86 and 14.14 fJ
      - 11.12 and 11.18 fJ
    * - drsdfp_1 CLK to Q rise, slowest clock slew, largest load
-     - 67.58 and 64.23 fJ
-     - 59.08 and 57.69 fJ
+     - 67.58 and 63.70 fJ
+     - 59.08 and 57.79 fJ
+   * - drsdfp_1 CLK to Q fall, same point
+     - 59.23 and 58.33 fJ
+     - 52.91 and 51.94 fJ
 
-The register's deck changes D_N 8 ns before the clock edge. With the characteriser's 0.63 ns the tt
-deck reads 67.03 fJ, so about 3 fJ of the table's entry is the tail of the data edge.
+The register's deck changes D_N 8 ns before the first clock edge. With the characteriser's 0.63 ns the
+tt deck's rise reads 66.39 fJ, so about 2.7 fJ of the table's entry is the tail of the data edge.
 
 The Verilog specify delays are the tt Liberty's cell_rise and cell_fall at the third slew and the third
 load of each table (0.0531 ns, and 2.68 fF or 3.19 fF).

@@ -254,47 +254,61 @@ def test_buffer_delays_match_a_second_deck(tmp_path):
     assert abs(table_rise - table_fall) / table_fall > 0.1, "edges too alike to catch a swap"
 
 
-# internal energy at one point against decks written apart from the characteriser, each run until
-# every node has settled, with the supply current at its end standing for leakage
+# internal energy against decks written apart from the characteriser, each window run until every node
+# has settled, with the supply current at its end standing for leakage
 
 SS_LIB = ROOT / "lib" / "hirail__ss_100C_1v60.lib"
 ENERGY_POINTS = {
-    # (cell, corner): (output, related pin, row, column, stop ns), at the slowest clock slew and the
-    # largest load for the register, and at the fastest slew and the largest load for the XOR
-    ("drsdfp_1", "tt"): ("Q", "CLK", 6, 6, 34.5),
-    ("drsdfp_1", "ss"): ("Q", "CLK", 6, 6, 60.4),
-    ("drxor2p_1", "tt"): ("Y", "A", 0, 6, 40.0),
-    ("drxor2p_1", "ss"): ("Y", "A", 0, 6, 50.0),
+    # (cell, corner): (output, related pin, row, column, ns after the ramp ends), at the slowest clock
+    # slew and the largest load for the register, and at the fastest slew and the largest load for the XOR
+    ("drsdfp_1", "tt"): ("Q", "CLK", 6, 6, 20.0),
+    ("drsdfp_1", "ss"): ("Q", "CLK", 6, 6, 40.0),
+    ("drxor2p_1", "tt"): ("Y", "A", 0, 6, 30.0),
+    ("drxor2p_1", "ss"): ("Y", "A", 0, 6, 40.0),
 }
 
 
-def deck_energy(tmp_path, name: str, corner: str, slew: float, load: float, stop: float) -> tuple:
-    """Internal energy (J) of the deck's measured edge, and what the deck printed."""
+def deck_energy(tmp_path, name: str, corner: str, slew: float, load: float, span: float) -> tuple:
+    """Internal energy (J) of each edge the deck measures, by the output's edge, and what it printed.
+    The register's deck measures Q rising and then falling, the XOR's Y rising on the flush."""
     netlist = ROOT / "build" / "extracted" / f"{name}.spice"
     assert netlist.is_file(), "run make first"
     setting = characterise.CORNERS[corner]
-    ramp = slew * characterise.RAMP_PER_SLEW
-    edge = 12.0 if name == "drsdfp_1" else 10.0
+    vdd, ramp = setting.vdd, slew * characterise.RAMP_PER_SLEW
+    if name == "drsdfp_1":
+        t1 = 12.0 + ramp + span
+        t2 = t1 + 12.0
+        times = dict(edge_end=12.0 + ramp, t1=t1, t1_end=t1 + 0.03, dn=t1 + 4.0, dn_end=t1 + 4.03, t2=t2,
+                     t2_end=t2 + ramp, t2_begin=t2 - 0.05, stop=t2 + ramp + span)
+        windows = {"rise": ("", 11.95, t1), "fall": ("fall_", t2 - 0.05, times["stop"])}
+        outputs = ("q", "qn")
+    else:
+        times = dict(rise_end=1.0 + ramp, fall_end=10.0 + ramp, stop=10.0 + ramp + span)
+        windows = {"rise": ("", 9.95, times["stop"])}
+        outputs = ("y", "yn")
     text = (CASES / f"energy_{name}.sp").read_text().format(
-        models=characterise.models(), netlist=netlist, corner=corner, temp=setting.temp, vdd=setting.vdd,
-        ramp=f"{ramp:.6g}", load=f"{load:.6g}", stop=f"{stop:.6g}", edge_end=f"{edge + ramp:.6g}",
-        rise_end=f"{1 + ramp:.6g}", fall_end=f"{edge + ramp:.6g}")
+        models=characterise.models(), netlist=netlist, corner=corner, temp=setting.temp, vdd=vdd,
+        ramp=f"{ramp:.6g}", load=f"{load:.6g}", **{key: f"{value:.6g}" for key, value in times.items()})
     (tmp_path / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     printed = {key: float(value) for key, value in re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M)}
-    outputs = ("q", "qn") if name == "drsdfp_1" else ("y", "yn")
-    wanted = {"charge", "quiet"} | {f"{output}_{end}" for output in outputs for end in ("start", "end")}
-    assert wanted <= set(printed), done.stdout[-2000:]
-    vdd, begin = setting.vdd, edge - 0.05
-    supplied = -(printed["charge"] - printed["quiet"] * (stop - begin) * 1e-9) * vdd
-    # what each output's capacitor holds more at the end came from the supply, and is not internal
-    stored = sum(load * 1e-12 * (printed[f"{output}_end"] - printed[f"{output}_start"]) * vdd for output in outputs)
-    return supplied - stored, printed
+    energies = {}
+    for edge, (prefix, begin, end) in windows.items():
+        wanted = {f"{prefix}charge", f"{prefix}quiet"} | {f"{prefix}{output}_{side}" for output in outputs
+                                                          for side in ("start", "end")}
+        assert wanted <= set(printed), done.stdout[-2000:]
+        supplied = -(printed[f"{prefix}charge"] - printed[f"{prefix}quiet"] * (end - begin) * 1e-9) * vdd
+        # what an output's capacitor holds more at the end came from the supply and is not internal;
+        # what a falling output lost went to ground
+        stored = sum(load * 1e-12 * max(0.0, printed[f"{prefix}{output}_end"] - printed[f"{prefix}{output}_start"])
+                     * vdd for output in outputs)
+        energies[edge] = supplied - stored
+    return energies, printed
 
 
 @pytest.mark.parametrize("name, corner", sorted(ENERGY_POINTS))
 def test_internal_energy_matches_a_second_deck(tmp_path, name, corner):
-    output, related, row, column, stop = ENERGY_POINTS[(name, corner)]
+    output, related, row, column, span = ENERGY_POINTS[(name, corner)]
     library = liberty.parse((TT_LIB if corner == "tt" else SS_LIB).read_text())
     power = [group for group in library.one("cell", name).one("pin", output).find("internal_power")
              if group.attributes.get("related_pin") == related]
@@ -302,16 +316,17 @@ def test_internal_energy_matches_a_second_deck(tmp_path, name, corner):
     rise = power[0].one("rise_power")
     slew, load = rise.floats("index_1")[row], rise.floats("index_2")[column]
     assert slew == pytest.approx(SLEWS[corner][row]) and load == pytest.approx({**CELLS, **REGISTERS}[name].loads(corner)[column])
-    table = rise.table()[row][column] * 1e-12
-    energy, printed = deck_energy(tmp_path, name, corner, slew, load, stop)
-    # the measured output ends at its rail, so the deck's window holds the whole event
+    energies, printed = deck_energy(tmp_path, name, corner, slew, load, span)
+    # every output ends each window at a rail, so the deck's windows hold whole events
     vdd = characterise.CORNERS[corner].vdd
     ends = [printed[key] / vdd for key in printed if key.endswith("_end")]
     assert all(abs(level - round(level)) < 0.005 for level in ends), printed
-    assert energy > 0
-    # in fJ, with no absolute margin: pytest.approx's default of 1e-12 would pass any energy in J
-    assert table * 1e15 == pytest.approx(energy * 1e15, rel=0.10, abs=0), \
-        f"table {table * 1e15:.2f} fJ, deck {energy * 1e15:.2f} fJ"
+    for edge, energy in energies.items():
+        table = power[0].one(f"{edge}_power").table()[row][column] * 1e-12
+        assert energy > 0
+        # in fJ, with no absolute margin: pytest.approx's default of 1e-12 would pass any energy in J
+        assert table * 1e15 == pytest.approx(energy * 1e15, rel=0.10, abs=0), \
+            f"{edge}: table {table * 1e15:.2f} fJ, deck {energy * 1e15:.2f} fJ"
 
 
 @pytest.mark.parametrize("path", [TT_LIB, SS_LIB], ids=["tt", "ss"])
